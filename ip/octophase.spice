@@ -1,0 +1,42 @@
+* octophase: eight-phase LO generator, top-level wiring
+.include enable.spice
+.include bias.spice
+.include core.spice
+.include outbuf.spice
+
+.subckt octophase VDD VSS EN BAND0 BAND1 BAND2 VCTRL IBIAS P0 P1 P2 P3 P4 P5 P6 P7
+
+Xenable VDD VSS EN run pre enable
+Xbias VDD VSS VCTRL IBIAS BAND0 BAND1 BAND2 run vbp vbn bias
+Xcore VDD VSS vbp vbn run pre pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 ck late core
+
+* output buffers
+Xbuf0 VDD VSS pb0 P0 outbuf
+Xbuf1 VDD VSS pb1 P1 outbuf
+Xbuf2 VDD VSS pb2 P2 outbuf
+Xbuf3 VDD VSS pb3 P3 outbuf
+Xbuf4 VDD VSS pb4 P4 outbuf
+Xbuf5 VDD VSS pb5 P5 outbuf
+Xbuf6 VDD VSS pb6 P6 outbuf
+Xbuf7 VDD VSS pb7 P7 outbuf
+
+* order monitor inputs
+* Until the order monitor is in place, CK and LATE each drive the input pin of
+* one kit flip-flop, the load they will see from it.
+Xck_load ck_q ck_qn ck VSS VDD VDD VSS sg13g2_dfrbp_1
+Xlate_load late_q late_qn VSS late VDD VDD VSS sg13g2_dfrbp_1
+
+* wiring
+XWrun run VSS cparasitic c=8f
+XWpre pre VSS cparasitic c=6f
+XWck ck VSS cparasitic c=3f
+XWlate late VSS cparasitic c=3f
+XWpb0 pb0 VSS cparasitic c=2f
+XWpb1 pb1 VSS cparasitic c=2f
+XWpb2 pb2 VSS cparasitic c=2f
+XWpb3 pb3 VSS cparasitic c=2f
+XWpb4 pb4 VSS cparasitic c=2f
+XWpb5 pb5 VSS cparasitic c=2f
+XWpb6 pb6 VSS cparasitic c=2f
+XWpb7 pb7 VSS cparasitic c=2f
+.ends octophase

@@ -1,0 +1,61 @@
+# octophase
+
+octophase is an eight-phase LO generator for the harmonic-reject mixer of a low-IF medical telemetry receiver, in IHP SG13G2 at 1.2 V. A latched, current-starved ring of four differential stages gives eight phases 45 degrees apart. NAND gates cut each phase pair down to a 12.5 % pulse, and tapered buffers drive the eight mixer switch gates. It tunes from 420 to 960 MHz with three band bits and a control voltage, which covers the 433 MHz and 902 to 928 MHz ISM bands and the 608 to 614 MHz WMTS band.
+
+The whole block is hand-written SPICE on the kit's sg13_lv devices and rppd resistors, one block a file under `ip/`.
+
+```
+          BAND[2:0]  VCTRL  IBIAS              EN
+              |        |      |                 |
+         +----v--------v------v----+      +-----v-----+
+         | bias                    |<-----| enable    |
+         | floor + two V-to-I legs | RUN  | RC, then  |
+         | band DAC (2 + code)/2   |      | inverters |
+         +-----------+-------------+      +-----+-----+
+                 VBP, VBN                  RUN, PRE
+         +-----------v--------------------------v-----+
+         | core                                       |
+         | 4 latched, starved delay stages (A1..B4)   |--> CK, LATE (order monitor, later)
+         | 2 tap inverters a node, 8 NAND2 gates      |
+         +-----------+--------------------------------+
+                     | PB0..PB7 (active low)
+              8 x outbuf --> P0..P7 --> mixer switch gates
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit under `PDK_ROOT` (`/opt/pdk`), Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failing item is on the pending list in `signoff/pending`.
+
+The main job, the 930 MHz run at tt with its figures and a plot of the eight pulses in `doc/pulses_tt.png`:
+
+    make pulse930
+
+The tests, exactly as CI runs them (pytest on the measurement code, then `signoff run` on `signoff/octophase.toml`):
+
+    bash .ci/run
+
+## Pins
+
+| Pin | Range | Function |
+|---|---|---|
+| VDD, VSS | 1.08 to 1.32 V | supply |
+| EN | CMOS | high runs the ring. Low holds it in its preset state and turns the bias off |
+| BAND2..0 | CMOS | coarse band, gain (2 + code)/2 on the control current |
+| VCTRL | 0.2 V to VDD - 0.2 V | fine tuning, a gate input. Frequency rises with VCTRL |
+| IBIAS | 20 uA into the pin | reference for the floor current and the start-up boost |
+| P0..P7 | 0 to VDD | 12.5 % pulses, Pk rises k/8 of a period after P0. Each drives one sg13_lv_nmos gate (W 10 um, L 0.13 um) and 20 fF of wire |
+
+## Layout of the tree
+
+| Path | Content |
+|---|---|
+| `ip/` | the circuit, one block a file: `octophase` (top-level wiring), `bias`, `enable`, `core`, `delay_cell`, `nand2`, `outbuf` |
+| `benches/` | ngspice decks, one a bench, and the mixer loads they share |
+| `meas/` | measurement code the decks call: edge timing, band edges and coverage, the pulse plot |
+| `tests/` | pytest tests of the measurement code on the synthetic cases in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, verification notes, design failures |

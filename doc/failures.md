@@ -1,0 +1,47 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are schematic, from scratch decks or `signoff sim` at the corner named.
+
+## Ring
+
+**Fully-on ring at 0.70 GHz at slow_cold.** The first stage (1 um NMOS, latch at half the main inverter, starving devices 0.3 um long) ran at 0.70 GHz fully on, against the plan's 1.3 GHz. The latch fought every transition and the headers dropped too much voltage. We doubled the main inverter, cut the latch to a quarter, shortened the starving devices to 0.2 um and made them six times the main width. With the taps below, `ring_fullon` gives 1629 MHz at slow_cold.
+
+**Bias lines too slow to slew at the floor current.** VBP and VBN carry 0.5 pF and 0.25 pF of starving gates. A master at a fraction of one starving device would take over 20 ns to slew 0.55 V from the rail at band 0. The masters are now the size of one main header and footer (1:1), and for about 3 ns after RUN rises they run at six times their size from IBIAS-fed currents. Band 0 at 0.2 V settles to 5 % within 7.8 ns at slow_cold.
+
+## Bias
+
+**VBP copied from a VBN footer.** Chaining the PMOS master from a copy of the NMOS master gave 40 % unequal currents and went into triode at slow, high current. Two DACs now run side by side from the summed control current.
+
+**Leg switches at mid-rail.** NMOS switches in the control legs sat at mid-rail and limited current at slow_cold. They moved to the supply side (PMOS) and the ground side (NMOS).
+
+**NMOS leg headroom.** The degenerated NMOS leg ran out of headroom under the sum diode at 1.08 V. A narrower leg device and a wider sum diode fixed it.
+
+**Boost mirrors over their ratio.** Boost mirrors drawn as one wide finger ran 1.7 times over ratio (narrow-width effect against the unit device). They are now made of IBIAS-width fingers.
+
+**Boost kick on the floor.** Switching the boost disturbed IBIAS and with it the floor current. The floor gate now has an rppd and MOS-capacitor filter, and the copies turn off one gate delay before the boost sources.
+
+## Enable
+
+**RUN bump from a discharged start.** With every node at 0 V, each inverter output pulls up at once and RUN rose to 0.2 to 0.3 V. Strong pull-ups in the first, third and last inverters and a weak RUN driver let the right nodes win.
+
+**PRE slow to reach 90 %.** PRE took 113 to 198 ps and in one topology fell before RUN rose. PRE is now driven from RUN with a 3.6 um pull-up.
+
+## Pulse path
+
+**Pulses lost behind NANDs on the ring nodes.** At 930 MHz the ring runs close to its top speed, so its nodes are nearly sinusoidal, and a NAND on two of them never sees both inputs well past its threshold. PB dipped only to 0.43 V at tt and P0 stayed low. Two inverters between each ring node and the NAND inputs now square the edges, and the ring node carries one small inverter instead of two gate inputs.
+
+**NAND pull-down too slow.** With 1.2 um in the stack, PB fell 100 ps after its input and the pulse collapsed at slow_hot. The stack is now 2.4 um a device, with 2.4 um PMOS to match.
+
+**Pulse width drifts with the PMOS to NMOS ratio.** Leading and trailing edges pass through opposite device types in every stage. At tt the width is 12.44 % of the period, but at slow_hot and slow_cold the PMOS is relatively weaker, every stage narrows the pulse, and the output collapses (P0 peaks at 0.40 to 0.47 V). Making the taps non-inverting evened out the PMOS-driven transitions on the two edges, but the output buffer still narrows the pulse at the slow corners. This is open: duty and high level at slow_hot and slow_cold are listed in `signoff/pending`.
+
+## Benches
+
+**Frequency read at P0 fails above about 1.3 GHz.** The pulse path cannot pass pulses at the top of the upper bands, so the trim probes and the band-edge runs found no edges. Frequency is now read at CK, a tap of ring node A1.
+
+**Band 7 at the top of the control range in the start-up bench.** The ring runs near 2 GHz there at tt, far above 960 MHz, and the outputs stop pulsing, so order could not be judged. The second start of `start_discharged` runs band 7 at 0.2 V.
+
+**Initial conditions of nodes without a capacitor.** With `uic`, ngspice does not hold a node that sees only the PSP devices' charge at its initial value (an inverter output started at 0.84 V). Every net of the schematic carries an estimated wire capacitance, so `uic` starts all of them at 0 V or at their `.ic` value.
+
+**Order judged against the final period.** The first order measure held each output's period within 25 % of the period at the end of the record, so a ring still speeding up while its bias settled was counted as out of order (11.0 ns instead of 3.9 ns at tt). Each period is now held against the next one.
+
+**Control level read mid-ramp.** The tuning measure took each setting's control voltage at its last sample, which can lie 20 mV into the next step. It now takes the median over the settled part.

@@ -1,0 +1,37 @@
+# Verification
+
+Every bench is a plain ngspice deck in `benches/` that includes `ip/octophase.spice`, so each one runs the whole circuit as transistors: enable, bias, ring, pulse gates and buffers. `signoff` supplies the kit's models for each corner, the temperature and the mismatch seed. The outputs drive the mixer load of `benches/loads.spice` (one sg13_lv_nmos gate of 10 um by 0.13 um plus 20 fF of `cparasitic` each). EN and BAND come through 100 ohm with 50 ps edges, VCTRL through 1 kohm, and IBIAS from a 20 uA source with 1 Mohm across it. CK and LATE each drive one input pin of a kit flip-flop (`sg13g2_dfrbp_1`) until the order monitor is in place.
+
+Corners are those of the locked limits: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff, 1.32 V, -20 C), each with the resistor and capacitor corners named there. The mismatch run is 20 fixed-seed samples at tt.
+
+## Benches
+
+| Bench | What it runs | Figures | Max step |
+|---|---|---|---|
+| tune | all eight bands, each at VCTRL 0.2 V and VDD - 0.2 V, in one transient | `covered_pct`, `f_low_bN_mhz`, `f_high_bN_mhz`, `periods_min` | 3 ps |
+| kvco | one band (the row's `band`), VCTRL in five even steps from 0.2 V to VDD - 0.2 V | `monotonic`, `kvco_mhz_per_v`, `f_N_mhz`, `vctrl_N`, `periods_min` | 3 ps |
+| pulse930 | picks the band from probes at mid control in bands 3 and 6, trims VCTRL by secant to 930 MHz within 0.5 %, then records the outputs | `outputs_ok`, `spacing_err_deg`, `duty_err_pct`, `high_pct`, `idd_ma`, `vcross_sN_up`, `vcross_sN_down`, `band_code`, `vctrl_v` | 3 ps probes, 1 ps record |
+| start_discharged | every node at 0 V, EN rising at t = 0, band 0 and then band 7, both at VCTRL 0.2 V | `t_order_ns` (the worse of the two) | 3 ps |
+| start_forced | ring forced into a third-harmonic snapshot, all nodes high, and the preset reversed in phase order, EN rising at t = 0, band 0 at 0.2 V | `t_order_ns` (the worst of the three) | 3 ps |
+| noise | VCTRL trimmed to 600 MHz, slew of a ring node, `.noise` of one stage held at its switching point | `pn_1mhz_dbc`, an estimate | 3 ps |
+| ring_fullon | the core with its headers and footers at the rails | `f_fullon_mhz` | 1 ps |
+
+A frequency is read from whole periods of CK after 2 ns of settling in each setting, and a setting that holds fewer than three such periods is an error. Each setting of `tune` and `kvco` lasts 2 ns plus three periods of the lowest frequency we expect there at the slow corners, less 15 %. Frequency is read at CK, a tap of ring node A1, because the pulse outputs are not meant to work far above 960 MHz and the upper bands reach 2 GHz at tt.
+
+Spacing, duty, high level and order come from the 50 % crossings of the loaded outputs, computed by `meas/edges.py`. Band edges, coverage and monotonicity come from `meas/tuning.py`. Both have pytest tests on synthetic cases in `tests/cases/` (a known skew on one pair, unequal skews in both orders, a factor of 2, a swapped edge, and missing, truncated or non-numeric input).
+
+## Step size of the frequency-only benches
+
+`tune`, `kvco`, the trim probes of `pulse930` and `noise`, and the start-up benches use a 3 ps maximum step. We checked it on `kvco` in band 3 at tt by running the same deck with a 1 ps step. The five frequencies agreed within 0.04 % (largest difference 1559.71 against 1559.08 MHz at VCTRL 1.0 V), inside the 0.2 % that the plan allows. The recorded part of `pulse930`, which measures spacing and duty, runs at 1 ps.
+
+## The fully-on ring
+
+`ring_fullon` runs the core with its headers at VSS and footers at VDD, loaded by the buffers and mixer loads. At slow_cold it runs at 1629 MHz (schematic, `signoff sim ... ring_fullon --corner slow_cold`), against the plan's 1.3 GHz. The row `fullon_frequency` holds it at 1.3 GHz at slow_hot and slow_cold.
+
+## Phase noise estimate
+
+ngspice has no periodic noise analysis, so `noise` makes an estimate from `.noise`. It trims VCTRL to 600 MHz, reads the slew of ring node A1 at mid-rail, then holds one copy of the delay cell at its switching point (each main inverter's input tied to its output, starving currents from a second bias copy at the same setting). `.noise` with a current source at the stage output gives the noise current into that node, and `.ac` gives the node capacitance. A stage delay of T/8 integrates that current onto the node, so one transition has a jitter variance of S_i (T/8) / (2 (C slew)^2). Eight transitions make a period, and L(fm) = f^3 sigma_T^2 / fm^2. S_i is taken at 1 MHz, so flicker noise at the offset is counted as if it were white. At tt this gives -81.7 dBc/Hz (S_i 152 pA^2/Hz at 1 MHz and 17 pA^2/Hz at 100 MHz, C 17.5 fF, slew 3.65 V/ns), which misses the stretch row of -95 dBc/Hz. With the 100 MHz density alone it would read about 9.5 dB lower. The kit's rppd makes thermal noise in `.noise` (a 7.8 kohm rppd gave 11.34 nV/sqrt(Hz) against 11.37 from 4kTR), so the bias copy's resistors are counted.
+
+## Run time
+
+CPU_TABLE
