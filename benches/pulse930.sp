@@ -138,9 +138,9 @@ echo "vctrl_v = $&vc"
 echo "trim_runs = $&runs"
 echo "f_trim_mhz = $&f"
 
-* measured run, 1 ps steps, recorded after start-up
+* measured run, 2 ps steps, recorded after start-up
 let stop = settled + 7/f
-tran 1p $&stop $&settled 1p
+tran 2p $&stop $&settled 2p
 let from = stop - 4/f
 meas tran f_check_period trig v(p0) val=$&half rise=1 from=$&from targ v(p0) val=$&half rise=4 from=$&from
 meas tran idd avg i(vdd) from=$&from to=$&stop

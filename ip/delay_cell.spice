@@ -33,12 +33,12 @@ XPD2 ON PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 * count of PMOS-driven transitions through taps, NAND and buffer.
 XTA1 tp1 OP VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u      $ first tap, light load on the ring node
 XTB1 tp1 OP VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u      $ 2:1 under XTA1, trips near mid-rail
-XTC1 TP tp1 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=6.76u pd=3.76u     $ second tap, drives two NAND inputs and one small inverter
-XTD1 TP tp1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u        $ 2:1 under XTC1
+XTC1 TP tp1 VDD VDD sg13_lv_pmos w=3.9u l=0.13u ng=2 as=1.326p ad=0.741p ps=9.16u pd=4.66u  $ second tap, two NAND inputs and one small inverter at fanout 2.3
+XTD1 TP tp1 VSS VSS sg13_lv_nmos w=1.65u l=0.13u as=0.561p ad=0.561p ps=3.98u pd=3.98u     $ 2.4:1 under XTC1, rise and fall within 5 ps at every corner
 XTA2 tn1 ON VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u      $ as XTA1
 XTB2 tn1 ON VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u      $ as XTB1
-XTC2 TN tn1 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=6.76u pd=3.76u     $ as XTC1
-XTD2 TN tn1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u        $ as XTD1
+XTC2 TN tn1 VDD VDD sg13_lv_pmos w=3.9u l=0.13u ng=2 as=1.326p ad=0.741p ps=9.16u pd=4.66u  $ as XTC1
+XTD2 TN tn1 VSS VSS sg13_lv_nmos w=1.65u l=0.13u as=0.561p ad=0.561p ps=3.98u pd=3.98u     $ as XTD1
 
 * local wiring
 XC1 OP VSS cparasitic c=1.5f

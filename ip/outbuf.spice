@@ -1,22 +1,23 @@
-* outbuf: three-stage tapered buffer from one pulse gate to one mixer switch gate
+* outbuf: five-stage inverting buffer from one pulse gate to one mixer switch gate
 .subckt outbuf VDD VSS PB P
 
-* The P to N ratio is 2 in the first stage and 1.8 after it. With the slow
-* edges of the NAND at PB this makes the rise and fall paths equal at tt.
+* widening stages
+XMP1 N1 PB VDD VDD sg13_lv_pmos w=1.9u l=0.13u as=0.646p ad=0.646p ps=4.48u pd=4.48u             $ 3.8:1, fast N1 rise on the leading edge
+XMN1 N1 PB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u               $ slow N1 fall, keeps PB's load near 4 fF
+XMP2 N2 N1 VDD VDD sg13_lv_pmos w=1.45u l=0.13u as=0.493p ad=0.493p ps=3.58u pd=3.58u            $ NMOS-leaning stage, slow N2 rise
+XMN2 N2 N1 VSS VSS sg13_lv_nmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u             $ fast N2 fall on the leading edge
 
-* input stage
-XMP1 N1 PB VDD VDD sg13_lv_pmos w=1.34u l=0.13u as=0.4556p ad=0.4556p ps=3.36u pd=3.36u  $ with XMN1 about 3.7 fF at PB, the NAND stays small
-XMN1 N1 PB VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ 1.5:1 under XMP1, matches the fast PB edges of the NAND
-
-* middle stage
-XMP2 N2 N1 VDD VDD sg13_lv_pmos w=2.58u l=0.13u ng=2 as=0.8772p ad=0.4902p ps=6.52u pd=3.34u  $ stage 2 twice stage 1, fanout 2 on the slow-edged N1
-XMN2 N2 N1 VSS VSS sg13_lv_nmos w=1.42u l=0.13u as=0.4828p ad=0.4828p ps=3.52u pd=3.52u  $ 1.8:1, balances the fall path against the rise path
-
-* output stage
-XMP3 P N2 VDD VDD sg13_lv_pmos w=4.5u l=0.13u ng=4 as=1.193p ad=0.855p ps=8.87u pd=6.02u  $ 50 to 90 % rise near 43 ps at tt into the 38 fF switch and wire
-XMN3 P N2 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u  $ 1.8:1, P falls as fast as it rises
+* trimming and output stages
+XMP3 N3 N2 VDD VDD sg13_lv_pmos w=2.75u l=0.13u ng=2 as=0.935p ad=0.5225p ps=6.86u pd=3.51u      $ 1:1, fast N3 fall on the trailing edge
+XMN3 N3 N2 VSS VSS sg13_lv_nmos w=2.75u l=0.13u ng=2 as=0.935p ad=0.5225p ps=6.86u pd=3.51u      $ fanout near 2 into stage 4
+XMP4 N4 N3 VDD VDD sg13_lv_pmos w=7.9u l=0.13u ng=4 as=2.094p ad=1.501p ps=13.97u pd=9.42u       $ 5.3:1, fast N4 rise ends the pulse early
+XMN4 N4 N3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u               $ slow N4 fall, takes back the widening
+XMP5 P N4 VDD VDD sg13_lv_pmos w=6.75u l=0.13u ng=4 as=1.789p ad=1.282p ps=12.24u pd=8.27u       $ 50 to 90 % rise near 52 ps at slow_hot into the switch
+XMN5 P N4 VSS VSS sg13_lv_nmos w=8.3u l=0.13u ng=4 as=2.2p ad=1.577p ps=14.57u pd=9.82u          $ NMOS-heavy, P falls in about 25 ps
 
 * local wiring
 XWN1 N1 VSS cparasitic c=1f
-XWN2 N2 VSS cparasitic c=2f
+XWN2 N2 VSS cparasitic c=1f
+XWN3 N3 VSS cparasitic c=1.5f
+XWN4 N4 VSS cparasitic c=2f
 .ends outbuf

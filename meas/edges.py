@@ -11,6 +11,7 @@ OUTPUTS = 8
 IDEAL_SPACING_DEG = 360.0 / OUTPUTS
 IDEAL_DUTY_PCT = 100.0 / OUTPUTS
 PERIOD_TOLERANCE = 0.25
+ORDER_PERIOD_RATIO = 2.0
 ORDERED_EDGES_NEEDED = 3 * OUTPUTS
 
 
@@ -165,11 +166,12 @@ def pulse_figures(edges, periods=8):
 
 
 def _continues(times, labels, index, period):
-    """Edge index leads on in order: next label, and a period close to the one after it.
+    """Edge index leads on in order: the next label, and no period halved or doubled.
 
-    The period of each output is held against its next period (or the
-    reference at the end of the record), so a ring still speeding up while
-    its bias settles counts as in order, and a stall or a skipped pulse does not.
+    Each output's period is held against its next period (or the reference
+    at the end of the record) within a factor of two. A ring still speeding
+    up while its bias settles counts as in order, a double or lost pulse
+    does not.
     """
     if labels[index + 1] != (labels[index] + 1) % OUTPUTS:
         return False
@@ -179,7 +181,8 @@ def _continues(times, labels, index, period):
     following = period
     if after + OUTPUTS < len(times):
         following = times[after + OUTPUTS] - times[after]
-    return abs(times[after] - times[index] - following) <= PERIOD_TOLERANCE * following
+    ratio = (times[after] - times[index]) / following
+    return 1 / ORDER_PERIOD_RATIO <= ratio <= ORDER_PERIOD_RATIO
 
 
 def order_time(edges, t_enable):

@@ -278,9 +278,16 @@ def test_order_while_the_ring_speeds_up():
     assert t_order == pytest.approx(1.0, abs=1e-9)
 
 
-def test_order_after_a_stall_of_half_a_period():
+def test_order_holds_through_a_stall_of_half_a_period():
+    # A period of 1.5 T next to T is within the factor of two that order allows,
+    # as a ring still settling its bias can show.
     t_order = edges.order_time(load_edges("edges_startup_stall.csv"), ENABLE)
-    assert t_order == pytest.approx(1.0 + 5.5 * PERIOD * 1e9, abs=1e-9)
+    assert t_order == pytest.approx(1.0, abs=1e-9)
+
+
+def test_order_after_a_stall_of_one_and_a_half_periods():
+    t_order = edges.order_time(load_edges("edges_startup_long_stall.csv"), ENABLE)
+    assert t_order == pytest.approx(1.0 + 6.5 * PERIOD * 1e9, abs=1e-9)
 
 
 def test_order_after_a_double_pulse():

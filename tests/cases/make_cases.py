@@ -211,6 +211,10 @@ def startup_cases():
     stall = ring(cycles=10, start=2e-9, delay=lambda j, k: 180.0 if j >= 5 else 0.0)
     write_edges("edges_startup_stall.csv", stall)
 
+    # Stall of one and a half periods before cycle 5
+    long_stall = ring(cycles=10, start=2e-9, delay=lambda j, k: 540.0 if j >= 5 else 0.0)
+    write_edges("edges_startup_long_stall.csv", long_stall)
+
     # Extra P4 pulse between P5 and P6 of cycle 3
     double = ring(cycles=10, start=2e-9)
     extra = 2e-9 + (3 + 5.5 / 8) * PERIOD

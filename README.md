@@ -1,6 +1,6 @@
 # octophase
 
-octophase is an eight-phase LO generator for the harmonic-reject mixer of a low-IF medical telemetry receiver, in IHP SG13G2 at 1.2 V. A latched, current-starved ring of four differential stages gives eight phases 45 degrees apart. NAND gates cut each phase pair down to a 12.5 % pulse, and tapered buffers drive the eight mixer switch gates. It tunes from 420 to 960 MHz with three band bits and a control voltage, which covers the 433 MHz and 902 to 928 MHz ISM bands and the 608 to 614 MHz WMTS band.
+octophase is an eight-phase LO generator for the harmonic-reject mixer of a low-IF medical telemetry receiver, in IHP SG13G2 at 1.2 V. A latched, current-starved ring of four differential stages gives eight phases 45 degrees apart. Two tap inverters square each ring node, NAND gates cut each phase pair down to a 12.5 % pulse, and five-stage buffers drive the eight mixer switch gates. It tunes from 420 to 960 MHz with three band bits and a control voltage, which covers the 433 MHz and 902 to 928 MHz ISM bands and the 608 to 614 MHz WMTS band.
 
 The whole block is hand-written SPICE on the kit's sg13_lv devices and rppd resistors, one block a file under `ip/`.
 
@@ -19,7 +19,7 @@ The whole block is hand-written SPICE on the kit's sg13_lv devices and rppd resi
          | 2 tap inverters a node, 8 NAND2 gates      |
          +-----------+--------------------------------+
                      | PB0..PB7 (active low)
-              8 x outbuf --> P0..P7 --> mixer switch gates
+        8 x outbuf (5 stages) --> P0..P7 --> mixer switch gates
 ```
 
 ## Results
@@ -43,7 +43,7 @@ The tests, exactly as CI runs them (pytest on the measurement code, then `signof
 | Pin | Range | Function |
 |---|---|---|
 | VDD, VSS | 1.08 to 1.32 V | supply |
-| EN | CMOS | high runs the ring. Low holds it in its preset state and turns the bias off |
+| EN | CMOS | high runs the ring. Low holds it in its preset state and turns the bias off. In the preset state P0 is high and the other outputs are low |
 | BAND2..0 | CMOS | coarse band, gain (2 + code)/2 on the control current |
 | VCTRL | 0.2 V to VDD - 0.2 V | fine tuning, a gate input. Frequency rises with VCTRL |
 | IBIAS | 20 uA into the pin | reference for the floor current and the start-up boost |

@@ -32,7 +32,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **NAND pull-down too slow.** With 1.2 um in the stack, PB fell 100 ps after its input and the pulse collapsed at slow_hot. The stack is now 2.4 um a device, with 2.4 um PMOS to match.
 
-**Pulse width drifts with the PMOS to NMOS ratio.** Leading and trailing edges pass through opposite device types in every stage. At tt the width is 12.44 % of the period, but at slow_hot and slow_cold the PMOS is relatively weaker, every stage narrows the pulse, and the output collapses (P0 peaks at 0.40 to 0.47 V). Making the taps non-inverting evened out the PMOS-driven transitions on the two edges, but the output buffer still narrows the pulse at the slow corners. This is open: duty and high level at slow_hot and slow_cold are listed in `signoff/pending`.
+**Pulse width drifts with the PMOS to NMOS ratio.** Leading and trailing edges pass through opposite device types in every stage. With a three-stage buffer the width was 12.44 % of the period at tt, but at slow_hot and slow_cold the PMOS is relatively weaker, every stage narrowed the pulse, and the output collapsed (P0 peaked at 0.40 to 0.47 V). Making the taps non-inverting evened out the PMOS-driven transitions on the two edges but was not enough. The buffer now has five stages. The NAND and the first two stages favour the leading edge, so the pulse runs wide through the small stages, and the last three take the same time back. Both halves scale alike with corner speed. The sizes came from a least-squares fit of duty and peak over five corners on a bench that replays recorded ring waveforms into one pulse path, checked in full ring runs: duty 12.0 to 13.0 % and peak at least 102 % of VDD at tt, slow_hot, slow_cold, fast_cold and fast-hot-low-supply (scratch decks, ideal master currents). The spread between tt and the slow corners is still about 1 %, because the ring's A/B crossing moves from 50.6 % to 52.8 % of VDD while the first tap's threshold does not follow it.
 
 ## Benches
 

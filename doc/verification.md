@@ -10,7 +10,7 @@ Corners are those of the locked limits: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 
 |---|---|---|---|
 | tune | all eight bands, each at VCTRL 0.2 V and VDD - 0.2 V, in one transient | `covered_pct`, `f_low_bN_mhz`, `f_high_bN_mhz`, `periods_min` | 3 ps |
 | kvco | one band (the row's `band`), VCTRL in five even steps from 0.2 V to VDD - 0.2 V | `monotonic`, `kvco_mhz_per_v`, `f_N_mhz`, `vctrl_N`, `periods_min` | 3 ps |
-| pulse930 | picks the band from probes at mid control in bands 3 and 6, trims VCTRL by secant to 930 MHz within 0.5 %, then records the outputs | `outputs_ok`, `spacing_err_deg`, `duty_err_pct`, `high_pct`, `idd_ma`, `vcross_sN_up`, `vcross_sN_down`, `band_code`, `vctrl_v` | 3 ps probes, 1 ps record |
+| pulse930 | picks the band from probes at mid control in bands 3 and 6, trims VCTRL by secant to 930 MHz within 0.5 %, then records the outputs | `outputs_ok`, `spacing_err_deg`, `duty_err_pct`, `high_pct`, `idd_ma`, `vcross_sN_up`, `vcross_sN_down`, `band_code`, `vctrl_v` | 3 ps probes, 2 ps record |
 | start_discharged | every node at 0 V, EN rising at t = 0, band 0 and then band 7, both at VCTRL 0.2 V | `t_order_ns` (the worse of the two) | 3 ps |
 | start_forced | ring forced into a third-harmonic snapshot, all nodes high, and the preset reversed in phase order, EN rising at t = 0, band 0 at 0.2 V | `t_order_ns` (the worst of the three) | 3 ps |
 | noise | VCTRL trimmed to 600 MHz, slew of a ring node, `.noise` of one stage held at its switching point | `pn_1mhz_dbc`, an estimate | 3 ps |
@@ -20,9 +20,13 @@ A frequency is read from whole periods of CK after 2 ns of settling in each sett
 
 Spacing, duty, high level and order come from the 50 % crossings of the loaded outputs, computed by `meas/edges.py`. Band edges, coverage and monotonicity come from `meas/tuning.py`. Both have pytest tests on synthetic cases in `tests/cases/` (a known skew on one pair, unequal skews in both orders, a factor of 2, a swapped edge, and missing, truncated or non-numeric input).
 
+## Start-up order
+
+`meas/edges.py order` merges the rising edges of all eight outputs and walks back from the end of the record. The ring is in order from the earliest edge after which every rising edge belongs to the next output in turn, and no output's period is halved or doubled against its next one. At least 24 ordered edges (three cycles) must follow, or the result is undecided and the bench fails. A ring that is still speeding up while its bias settles therefore counts as in order, and a third-harmonic sequence, a double pulse or a lost pulse does not. The preset holds the ring at the instant just after phase 0 has risen, so P0 goes high during the enable delay. When the ring then runs on in sequence, that P0 edge is where order starts.
+
 ## Step size of the frequency-only benches
 
-`tune`, `kvco`, the trim probes of `pulse930` and `noise`, and the start-up benches use a 3 ps maximum step. We checked it on `kvco` in band 3 at tt by running the same deck with a 1 ps step. The five frequencies agreed within 0.04 % (largest difference 1559.71 against 1559.08 MHz at VCTRL 1.0 V), inside the 0.2 % that the plan allows. The recorded part of `pulse930`, which measures spacing and duty, runs at 1 ps.
+`tune`, `kvco`, the trim probes of `pulse930` and `noise`, and the start-up benches use a 3 ps maximum step. We checked it on `kvco` in band 3 at tt by running the same deck with a 1 ps step. The five frequencies agreed within 0.04 % (largest difference 1559.71 against 1559.08 MHz at VCTRL 1.0 V), inside the 0.2 % that the plan allows. The recorded part of `pulse930`, which measures spacing and duty, runs at 2 ps. We checked that on the trimmed tt setting against a 1 ps run: spacing error 0.0354 against 0.0368 degree, duty error 0.1739 against 0.1747 %, period within 0.06 ps.
 
 ## The fully-on ring
 
