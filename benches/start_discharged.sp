@@ -33,7 +33,7 @@ Xdut vdd 0 en band0 band1 band2 vctrl ibias p0 p1 p2 p3 p4 p5 p6 p7 octophase
 Xload 0 p0 p1 p2 p3 p4 p5 p6 p7 mixer_loads
 
 * uic starts every node but the sources at 0 V
-.tran 3p 32n 0 3p uic
+.tran 3p 40n 0 3p uic
 
 .control
 set wr_singlescale

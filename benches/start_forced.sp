@@ -37,7 +37,7 @@ Xload 0 p0 p1 p2 p3 p4 p5 p6 p7 mixer_loads
 * phase nodes, phase 0 to 7 on A1 B2 A3 B4 B1 A2 B3 A4
 .ic v(xdut.xcore.a1)={s0*vdd} v(xdut.xcore.b2)={s1*vdd} v(xdut.xcore.a3)={s2*vdd} v(xdut.xcore.b4)={s3*vdd}
 + v(xdut.xcore.b1)={s4*vdd} v(xdut.xcore.a2)={s5*vdd} v(xdut.xcore.b3)={s6*vdd} v(xdut.xcore.a4)={s7*vdd}
-.tran 3p 32n 0 3p uic
+.tran 3p 40n 0 3p uic
 
 .control
 set wr_singlescale
