@@ -32,8 +32,8 @@ corner named.
      - medium
      - The stage was sized from fully-on ring runs at slow_cold. The NAND gates
        now hang behind two tap inverters, so the ring node carries one small
-       inverter instead of two gate inputs. ``ring_fullon`` gives 1629 MHz at
-       slow_cold against the plan's 1.3 GHz.
+       inverter instead of two gate inputs. ``ring_fullon`` gives 1632 MHz at
+       slow_cold against the plan's 1.3 GHz (sign-off run of 52cabbf).
      - ``ring_fullon``, row ``fullon_frequency`` at slow_hot and slow_cold
    * - R3
      - A 4 ns step with 2 ns of settling holds less than one period at
@@ -55,7 +55,8 @@ corner named.
        every pulse width by 5.5 to 8 ps between corners.
      - medium
      - The duty budget carries its own crossing line, and ``pulse930`` prints
-       the A/B crossing voltage of each stage (0.624 V at tt).
+       the A/B crossing voltage of each stage (0.624 V at tt, 0.547 V at
+       slow_cold, sign-off run of 52cabbf).
      - ``pulse930`` duty at every corner
    * - R6
      - An inverter-chain enable starts from all nodes equal, so from a

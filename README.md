@@ -24,7 +24,34 @@ The whole block is hand-written SPICE on the kit's sg13_lv devices and rppd resi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run` of commit 52cabbf on the schematic (no layout is drawn yet), each column at its corner. The cells of `monotonic` hold all eight bands and those of `spacing_mismatch` the 20 fixed-seed samples at tt. Rows with no value have no bench yet and stand in `signoff/pending`, as does `spacing_mismatch`, which misses its limit in 14 of the 20 samples. The verdict of that run was SIGNOFF OPEN. The table is printed by `meas/results_table.py` from the run's `values.csv`.
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold | Netlist |
+|---|---|---|---|---|---|---|
+| coverage | ≥ 100 % | 100 | 100 | 100 | 100 | schematic |
+| monotonic | ≥ 1 | 1 | 1 | 1 | 1 | schematic |
+| function_tt | ≥ 8 | 8 |  |  |  | schematic |
+| function | ≥ 8 | 8 | 8 | 8 | 8 | schematic |
+| spacing | ≤ 3 deg | 0.028 | 0.0238 | 0.0216 | 0.0145 | schematic |
+| spacing_mismatch | ≤ 3 deg | 1.913 to 5.583 |  |  |  | schematic |
+| duty | ≤ 1.5 % | 0.3183 | 0.6077 | 0.8253 | 0.32 | schematic |
+| high_level | ≥ 90 % |  | 102.7 | 104.4 |  | schematic |
+| supply_current | ≤ 4 mA | 2.683 |  |  |  | schematic |
+| startup_discharged | ≤ 20 ns | 3.494 | 4.452 | 0.9072 | 2.8 | schematic |
+| startup_forced | ≤ 20 ns | 3.946 | 4.922 | 5.491 | 3.237 | schematic |
+| model_frequency | ≤ 3 % |  |  |  |  | no value |
+| logic_bench | ≤ 0 |  |  |  |  | no value |
+| logic_reset | ≤ 0 |  |  |  |  | no value |
+| logic_routed | ≤ 0 |  |  |  |  | no value |
+| logic_slack_slow | ≥ 0 ns |  |  |  |  | no value |
+| logic_slack_fast | ≥ 0 ns |  |  |  |  | no value |
+| phase_noise | ≤ -95 dBc/Hz (stretch) | -81.59 |  |  |  | schematic |
+| hd3_rejection | ≥ 35 dB (stretch) |  |  |  |  | no value |
+| fullon_frequency | ≥ 1300 MHz |  | 1589 | 1632 |  | schematic |
+
+At 930 MHz the trim picked band 1 at 0.731 V (tt), band 5 at 0.562 V (slow_hot), band 7 at 0.551 V (slow_cold) and band 0 at 0.773 V (fast_cold). The tuning range runs from 156 MHz (band 0 at 0.2 V, slow_cold) up, and band 7 at the top of the control range reaches 1213 MHz at slow_cold. Supply current at 930 MHz is 2.68 mA at tt. The bias alone drew about 0.6 mA at a 930 MHz setting in a scratch run of the block at tt. Phase noise is an estimate from `.noise`, explained in `doc/verification.md`.
+
+![The eight loaded pulses at 930 MHz, tt](doc/pulses_tt.png)
 
 ## Running it
 
@@ -55,7 +82,7 @@ The tests, exactly as CI runs them (pytest on the measurement code, then `signof
 |---|---|
 | `ip/` | the circuit, one block a file: `octophase` (top-level wiring), `bias`, `enable`, `core`, `delay_cell`, `nand2`, `outbuf` |
 | `benches/` | ngspice decks, one a bench, and the mixer loads they share |
-| `meas/` | measurement code the decks call: edge timing, band edges and coverage, the pulse plot |
+| `meas/` | measurement code the decks call (edge timing, band edges and coverage), the pulse plot and the results table |
 | `tests/` | pytest tests of the measurement code on the synthetic cases in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, verification notes, design failures |

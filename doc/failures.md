@@ -4,7 +4,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Ring
 
-**Fully-on ring at 0.70 GHz at slow_cold.** The first stage (1 um NMOS, latch at half the main inverter, starving devices 0.3 um long) ran at 0.70 GHz fully on, against the plan's 1.3 GHz. The latch fought every transition and the headers dropped too much voltage. We doubled the main inverter, cut the latch to a quarter, shortened the starving devices to 0.2 um and made them six times the main width. With the taps below, `ring_fullon` gives 1629 MHz at slow_cold.
+**Fully-on ring at 0.70 GHz at slow_cold.** The first stage (1 um NMOS, latch at half the main inverter, starving devices 0.3 um long) ran at 0.70 GHz fully on, against the plan's 1.3 GHz. The latch fought every transition and the headers dropped too much voltage. We doubled the main inverter, cut the latch to a quarter, shortened the starving devices to 0.2 um and made them six times the main width. With the taps below, `ring_fullon` gives 1632 MHz at slow_cold in the sign-off run of commit 52cabbf.
 
 **Bias lines too slow to slew at the floor current.** VBP and VBN carry 0.5 pF and 0.25 pF of starving gates. A master at a fraction of one starving device would take over 20 ns to slew 0.55 V from the rail at band 0. The masters are now the size of one main header and footer (1:1), and for about 3 ns after RUN rises they run at six times their size from IBIAS-fed currents. Band 0 at 0.2 V settles to 5 % within 7.8 ns at slow_cold.
 

@@ -30,12 +30,25 @@ Spacing, duty, high level and order come from the 50 % crossings of the loaded o
 
 ## The fully-on ring
 
-`ring_fullon` runs the core with its headers at VSS and footers at VDD, loaded by the buffers and mixer loads. At slow_cold it runs at 1629 MHz (schematic, `signoff sim ... ring_fullon --corner slow_cold`), against the plan's 1.3 GHz. The row `fullon_frequency` holds it at 1.3 GHz at slow_hot and slow_cold.
+`ring_fullon` runs the core with its headers at VSS and footers at VDD, loaded by the buffers and mixer loads. In the sign-off run of commit 52cabbf it runs at 1632 MHz at slow_cold and 1589 MHz at slow_hot (schematic), against the plan's 1.3 GHz. The row `fullon_frequency` holds it at 1.3 GHz at slow_hot and slow_cold.
 
 ## Phase noise estimate
 
-ngspice has no periodic noise analysis, so `noise` makes an estimate from `.noise`. It trims VCTRL to 600 MHz, reads the slew of ring node A1 at mid-rail, then holds one copy of the delay cell at its switching point (each main inverter's input tied to its output, starving currents from a second bias copy at the same setting). `.noise` with a current source at the stage output gives the noise current into that node, and `.ac` gives the node capacitance. A stage delay of T/8 integrates that current onto the node, so one transition has a jitter variance of S_i (T/8) / (2 (C slew)^2). Eight transitions make a period, and L(fm) = f^3 sigma_T^2 / fm^2. S_i is taken at 1 MHz, so flicker noise at the offset is counted as if it were white. At tt this gives -81.7 dBc/Hz (S_i 152 pA^2/Hz at 1 MHz and 17 pA^2/Hz at 100 MHz, C 17.5 fF, slew 3.65 V/ns), which misses the stretch row of -95 dBc/Hz. With the 100 MHz density alone it would read about 9.5 dB lower. The kit's rppd makes thermal noise in `.noise` (a 7.8 kohm rppd gave 11.34 nV/sqrt(Hz) against 11.37 from 4kTR), so the bias copy's resistors are counted.
+ngspice has no periodic noise analysis, so `noise` makes an estimate from `.noise`. It trims VCTRL to 600 MHz, reads the slew of ring node A1 at mid-rail, then holds one copy of the delay cell at its switching point (each main inverter's input tied to its output, starving currents from a second bias copy at the same setting). `.noise` with a current source at the stage output gives the noise current into that node, and `.ac` gives the node capacitance. A stage delay of T/8 integrates that current onto the node, so one transition has a jitter variance of S_i (T/8) / (2 (C slew)^2). Eight transitions make a period, and L(fm) = f^3 sigma_T^2 / fm^2. S_i is taken at 1 MHz, so flicker noise at the offset is counted as if it were white. In the sign-off run of commit 52cabbf at tt this gives -81.6 dBc/Hz (S_i 152 pA^2/Hz at 1 MHz and 17.1 pA^2/Hz at 100 MHz, C 17.2 fF, slew 3.65 V/ns, VCTRL 0.464 V in band 1), which misses the stretch row of -95 dBc/Hz. With the 100 MHz density alone it would read about 9.5 dB lower. The kit's rppd makes thermal noise in `.noise` (a 7.8 kohm rppd gave 11.34 nV/sqrt(Hz) against 11.37 from 4kTR), so the bias copy's resistors are counted.
 
 ## Run time
 
-CPU_TABLE
+We measured the whole CI on a clean clone of commit 52cabbf with an empty HOME, on this machine (8 logical CPUs, signoff running eight ngspice runs at a time). It took 36.8 minutes of wall time and 274 CPU-minutes (user time of all child processes, from the shell's `times`). The plan's budget is 165 CPU-minutes and 30 minutes on eight cores, so CI is over both, and `ci_time` stands in `signoff/pending`. The table gives each bench's time, taken as the sum over its runs of the time from writing the deck to the end of its log. Each run is one ngspice thread, but eight ran at once, so these times include contention for the shared CPUs and are longer than the same run alone (`tune` at tt took 7 minutes alone and up to 12 in CI).
+
+| Bench | Runs | Sum of run times (min) | Longest run (min) |
+|---|---|---|---|
+| kvco | 32 (8 bands x 4 corners) | 99.7 | 5.6 |
+| pulse930 | 24 (4 corners, 20 mismatch samples) | 98.1 | 5.4 |
+| tune | 4 | 39.1 | 12.0 |
+| start_forced | 4 | 18.3 | 4.7 |
+| start_discharged | 4 | 13.0 | 3.4 |
+| noise | 1 | 4.4 | 4.4 |
+| ring_fullon | 2 | 1.4 | 0.7 |
+| all | 71 | 274.0 | |
+
+The first full run, on commit 04d08a0, took 40.2 minutes and failed: at slow_cold the 32 ns record of `start_forced` held 23 ordered edges after order began, one short of the 24 that decide it. The start-up records are now 40 ns long.
