@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/octophase.toml
 
-.PHONY: test pytest signoff pulse930 plot clean
+.PHONY: test pytest signoff pulse930 clean
 
 # the test command of CI
 test: pytest signoff

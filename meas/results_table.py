@@ -2,6 +2,7 @@
 
 import csv
 import sys
+import tomllib
 from collections import OrderedDict
 
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
@@ -12,7 +13,6 @@ def main(argv=None):
     if len(argv) < 2:
         print("usage: results_table.py VALUES_CSV CONFIG_TOML...", file=sys.stderr)
         return 2
-    import tomllib
 
     rows = OrderedDict()
     for path in argv[1:]:
@@ -30,13 +30,12 @@ def main(argv=None):
             where = record["where"]
             corner = where.split()[0]
             value = float(record["value"])
-            worst = row["values"].get(corner)
             if " sample" in where or " band=" in where:
                 spread = row["values"].setdefault(corner + "*", [value, value])
                 spread[0] = min(spread[0], value)
                 spread[1] = max(spread[1], value)
             else:
-                row["values"][corner] = value if worst is None else worst
+                row["values"][corner] = value
 
     print("| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |")
     print("|---|---|" + "---|" * len(CORNERS) + "---|")

@@ -45,3 +45,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Order judged against the final period.** The first order measure held each output's period within 25 % of the period at the end of the record, so a ring still speeding up while its bias settled was counted as out of order (11.0 ns instead of 3.9 ns at tt). Each period is now held against the next one.
 
 **Control level read mid-ramp.** The tuning measure took each setting's control voltage at its last sample, which can lie 20 mV into the next step. It now takes the median over the settled part.
+
+**Settings too short at the slow corners.** The first `tune` and `kvco` schedules assumed band 0 at 0.2 V runs near 280 MHz, but the bias floor gives 156 MHz at slow_cold, so a setting would hold fewer than three settled periods. The schedules now assume a floor of 130 MHz scaled by the band gain to the power 0.85, less 15 %, which left exactly three periods at slow_cold in band 0.
+
+**Start-up record too short at slow_cold.** With 32 ns, `start_forced` at slow_cold held 23 ordered edges after order began, one short of the 24 that decide it, so the first full sign-off run failed there. The start-up records are now 40 ns long.
+
+**Phase noise read from an amplitude density.** The first `noise` estimate read +27 dBc/Hz, because ngspice gives `inoise_spectrum` in A/sqrt(Hz) and the deck used it as a power density. The deck now squares it.
+
+**Post commands with parentheses.** `signoff` runs a bench's post command through the shell, so `--signal v(xdut.ck)` was a syntax error and the post failed. The column name is now quoted in `signoff/octophase.toml`.
+

@@ -26,7 +26,7 @@ Spacing, duty, high level and order come from the 50 % crossings of the loaded o
 
 ## Step size of the frequency-only benches
 
-`tune`, `kvco`, the trim probes of `pulse930` and `noise`, and the start-up benches use a 3 ps maximum step. We checked it on `kvco` in band 3 at tt by running the same deck with a 1 ps step. The five frequencies agreed within 0.04 % (largest difference 1559.71 against 1559.08 MHz at VCTRL 1.0 V), inside the 0.2 % that the plan allows. The recorded part of `pulse930`, which measures spacing and duty, runs at 2 ps. We checked that on the trimmed tt setting against a 1 ps run: spacing error 0.0354 against 0.0368 degree, duty error 0.1739 against 0.1747 %, period within 0.06 ps.
+`tune`, `kvco`, the trim probes of `pulse930` and `noise`, and the start-up benches use a 3 ps maximum step. We checked it on `kvco` in band 3 at tt (schematic), running the deck of a `signoff sim` run again with a 1 ps step. The five frequencies agreed within 0.04 % (largest difference 1559.71 against 1559.08 MHz at VCTRL 1.0 V), inside the 0.2 % that the plan allows. The recorded part of `pulse930`, which measures spacing and duty, runs at 2 ps. We checked that on the trimmed tt setting (schematic, the deck of a `signoff sim` run with the trim removed) against a 1 ps run: spacing error 0.0354 against 0.0368 degree, duty error 0.1739 against 0.1747 %, period within 0.06 ps.
 
 ## The fully-on ring
 
