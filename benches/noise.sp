@@ -1,6 +1,4 @@
 * noise: phase noise at 1 MHz from 600 MHz, an estimate from .noise
-.include ../ip/octophase.spice
-.include loads.spice
 
 * setting, VCTRL moved by the trim below
 .param code = 1
@@ -12,21 +10,11 @@
 * supply and inputs
 VDD vdd 0 {vdd}
 Ven en_src 0 PWL(0 0 50p {vdd})
-Ren en_src en 100
 Vband0 band0_src 0 {bit0*vdd}
-Rband0 band0_src band0 100
 Vband1 band1_src 0 {bit1*vdd}
-Rband1 band1_src band1 100
 Vband2 band2_src 0 {bit2*vdd}
-Rband2 band2_src band2 100
 Vctrl ctrl_src 0 {vc}
-Rctrl ctrl_src vctrl 1k
-Ibias 0 ibias_src 20u
-Rbias ibias_src 0 1meg
-Vbias_meter ibias_src ibias 0
-
-Xdut vdd 0 en band0 band1 band2 vctrl ibias p0 p1 p2 p3 p4 p5 p6 p7 octophase
-Xload 0 p0 p1 p2 p3 p4 p5 p6 p7 mixer_loads
+.include drive.spice
 
 * one stage held at its switching point for .noise
 * Each main inverter has its input tied to its output, so the stage sits at
@@ -43,93 +31,25 @@ Inode 0 op dc 0 ac 1
 
 .control
 option numdgt=9
-save v(vdd) v(xdut.ck) v(xdut.xcore.a1) v(op)
+save v(vdd) v(xdut.xpath.ck) v(xdut.xpath.xcore.a1) v(op)
 let target = 600e6
 let tolerance = 0.005
 let settled = 6n
 
-* Secant on VCTRL to 600 MHz, three periods of CK a probe
-let runs = 0
-let vc = 0
-let v_prev = 0
-let f_prev = 0
-let f = 0
-let v_next = 0
-let supply = 0
-let half = 0
 let slew_node = 0
 let s_1mhz = 0
 let s_100mhz = 0
 let c_node = 0
-let probe_stop = 0
-let f_slowest = 0.8*target
-let done = 0
-while done = 0
-  if runs = 0
-    run
-  else
-    alterparam vc = $&vc
-    reset
-    tran 3p $&probe_stop 0 3p
-  end
-  let runs = runs + 1
-  let supply = v(vdd)[length(v(vdd)) - 1]
-  let half = supply/2
-  let t_first = -1
-  let t_fourth = -1
-  meas tran t_first when v(xdut.ck)=$&half rise=1 from=$&settled
-  meas tran t_fourth when v(xdut.ck)=$&half rise=4 from=$&settled
-  if t_fourth < 0
-    echo "noise: CK gives no three periods after $&settled s in run $&runs, no figures printed"
-    quit 1
-  end
-  let f = 3/(t_fourth - t_first)
-  if f < f_slowest
-    let f_slowest = f
-  end
-  let probe_stop = settled + 4.5/f_slowest
-  if runs = 1
-    let vc = supply/2
-  end
-  if abs(f - target) < tolerance*target
-    let done = 1
-  else
-    if runs = 1
-      let v_next = vc + (target - f)*supply/(0.8*f)
-    else
-      if f = f_prev
-        echo "noise: the last two probes gave one frequency, no figures printed"
-        quit 1
-      end
-      let v_next = vc + (target - f)*(vc - v_prev)/(f - f_prev)
-    end
-    let v_prev = vc
-    let f_prev = f
-    let vc = v_next
-    if vc < 0.2
-      let vc = 0.2
-    end
-    if vc > supply - 0.2
-      let vc = supply - 0.2
-    end
-  end
-  if runs >= 8
-    let done = 2
-  end
-  if done = 0
-    destroy all
-  end
-end
-if done = 2
-  echo "noise: trim did not reach 600 MHz within 0.5 % in 8 runs, no figures printed"
-  quit 1
-end
+set bench_name = noise
+let pick_band = 0
+let code = 1
+.include trim.spice
 echo "vctrl_v = $&vc"
 echo "f_trim_mhz = $&f"
 
 * slew of ring node A1 through VDD/2, rising
-let slope = deriv(v(xdut.xcore.a1))
-meas tran t_cross when v(xdut.xcore.a1)=$&half rise=2 from=$&settled
+let slope = deriv(v(xdut.xpath.xcore.a1))
+meas tran t_cross when v(xdut.xpath.xcore.a1)=$&half rise=2 from=$&settled
 meas tran slew find slope at=$&t_cross
 let slew_node = slew
 destroy all

@@ -1,6 +1,4 @@
 * start_forced: order after enable from wrong ring states
-.include ../ip/octophase.spice
-.include loads.spice
 
 * forced ring state, one level per phase node, in units of VDD
 * Runs: third-harmonic snapshot (phases 0 1 3 6 high), all nodes high, and the
@@ -18,25 +16,15 @@
 * band 0 at the bottom of the control range, the slowest setting
 VDD vdd 0 {vdd}
 Ven en_src 0 PWL(0 0 50p {vdd})
-Ren en_src en 100
 Vband0 band0_src 0 0
-Rband0 band0_src band0 100
 Vband1 band1_src 0 0
-Rband1 band1_src band1 100
 Vband2 band2_src 0 0
-Rband2 band2_src band2 100
 Vctrl ctrl_src 0 0.2
-Rctrl ctrl_src vctrl 1k
-Ibias 0 ibias_src 20u
-Rbias ibias_src 0 1meg
-Vbias_meter ibias_src ibias 0
-
-Xdut vdd 0 en band0 band1 band2 vctrl ibias p0 p1 p2 p3 p4 p5 p6 p7 octophase
-Xload 0 p0 p1 p2 p3 p4 p5 p6 p7 mixer_loads
+.include drive.spice
 
 * phase nodes, phase 0 to 7 on A1 B2 A3 B4 B1 A2 B3 A4
-.ic v(xdut.xcore.a1)={s0*vdd} v(xdut.xcore.b2)={s1*vdd} v(xdut.xcore.a3)={s2*vdd} v(xdut.xcore.b4)={s3*vdd}
-+ v(xdut.xcore.b1)={s4*vdd} v(xdut.xcore.a2)={s5*vdd} v(xdut.xcore.b3)={s6*vdd} v(xdut.xcore.a4)={s7*vdd}
+.ic v(xdut.xpath.xcore.a1)={s0*vdd} v(xdut.xpath.xcore.b2)={s1*vdd} v(xdut.xpath.xcore.a3)={s2*vdd} v(xdut.xpath.xcore.b4)={s3*vdd}
++ v(xdut.xpath.xcore.b1)={s4*vdd} v(xdut.xpath.xcore.a2)={s5*vdd} v(xdut.xpath.xcore.b3)={s6*vdd} v(xdut.xpath.xcore.a4)={s7*vdd}
 .tran 3p 40n 0 3p uic
 
 .control

@@ -1,6 +1,4 @@
 * tune: every band at both ends of the control range
-.include ../ip/octophase.spice
-.include loads.spice
 
 * schedule
 * Each setting holds 2 ns of settling and three periods of the frequency we
@@ -33,14 +31,10 @@
 * supply and inputs
 VDD vdd 0 {vdd}
 Ven en_src 0 PWL(0 0 50p {vdd})
-Ren en_src en 100
 Vband0 band0_src 0 PWL(0 0 {e1} 0 {e1+50p} {vdd} {e3} {vdd} {e3+50p} 0 {e5} 0 {e5+50p} {vdd}
 + {e7} {vdd} {e7+50p} 0 {e9} 0 {e9+50p} {vdd} {e11} {vdd} {e11+50p} 0 {e13} 0 {e13+50p} {vdd})
-Rband0 band0_src band0 100
 Vband1 band1_src 0 PWL(0 0 {e3} 0 {e3+50p} {vdd} {e7} {vdd} {e7+50p} 0 {e11} 0 {e11+50p} {vdd})
-Rband1 band1_src band1 100
 Vband2 band2_src 0 PWL(0 0 {e7} 0 {e7+50p} {vdd})
-Rband2 band2_src band2 100
 Vctrl ctrl_src 0 PWL(0 {vlow} {e0} {vlow} {e0+50p} {vhigh}
 + {e1} {vhigh} {e1+50p} {vlow} {e2} {vlow} {e2+50p} {vhigh}
 + {e3} {vhigh} {e3+50p} {vlow} {e4} {vlow} {e4+50p} {vhigh}
@@ -49,13 +43,7 @@ Vctrl ctrl_src 0 PWL(0 {vlow} {e0} {vlow} {e0+50p} {vhigh}
 + {e9} {vhigh} {e9+50p} {vlow} {e10} {vlow} {e10+50p} {vhigh}
 + {e11} {vhigh} {e11+50p} {vlow} {e12} {vlow} {e12+50p} {vhigh}
 + {e13} {vhigh} {e13+50p} {vlow} {e14} {vlow} {e14+50p} {vhigh})
-Rctrl ctrl_src vctrl 1k
-Ibias 0 ibias_src 20u
-Rbias ibias_src 0 1meg
-Vbias_meter ibias_src ibias 0
-
-Xdut vdd 0 en band0 band1 band2 vctrl ibias p0 p1 p2 p3 p4 p5 p6 p7 octophase
-Xload 0 p0 p1 p2 p3 p4 p5 p6 p7 mixer_loads
+.include drive.spice
 
 * record after start-up only, 3 ps steps for a frequency-only bench
 .tran 3p {e15} {start} 3p
@@ -64,8 +52,8 @@ Xload 0 p0 p1 p2 p3 p4 p5 p6 p7 mixer_loads
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(xdut.ck) v(vctrl) v(band0) v(band1) v(band2)
+save v(xdut.xpath.ck) v(vctrl) v(band0) v(band1) v(band2)
 run
-wrdata tune.txt v(xdut.ck) v(vctrl) v(band0) v(band1) v(band2)
+wrdata tune.txt v(xdut.xpath.ck) v(vctrl) v(band0) v(band1) v(band2)
 .endc
 .end

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it,
-working from the requirement and the plan alone. Each finding below is a case
+working from the requirement and the plan alone. The first circuit was then
+reviewed the same way (rows C1 to C9), and so was the change to the pulse
+path that followed (rows V1 to V9). Each finding below is a case
 they worked through by hand, with the fix we took and the bench or run that
 now covers it. Findings marked "not built" belong to parts that come later.
 Figures quoted here are schematic figures from ``signoff sim`` runs at the
@@ -96,11 +98,12 @@ corner named.
        on the schematic core while wiring in the drawn core slows the ring
        below 960 MHz.
      - high
-     - Not built. When the core is drawn, its analog configuration gets the
-       coverage, spacing, mismatch, duty, high-level and model rows with the
-       same limits and benches and the extracted core in place, and they stay
-       pending until they run there.
-     - layout, pending
+     - The core has a layout key with ``parasitics = "c"`` in
+       ``signoff/octophase.toml``, so every row there simulates the extracted
+       core in place of the schematic one. No row is repeated in the core's
+       own configuration, which holds DRC, LVS, ``core_spacing`` and our two
+       layout rules.
+     - every row of ``signoff/octophase.toml``; ``signoff/core.toml``
    * - S2
      - The start-up benches named no band or VCTRL, so the slowest bias
        settling (band 0, VCTRL 0.2 V) could go untested.
@@ -120,3 +123,135 @@ corner named.
        ring frequency with LATE changing at T/4 and 3T/4 after its edge, and a
        transistor row will check that READY rises at the top of band 7.
      - ``ctrl_flow``, READY row, pending
+   * - C1
+     - At tt and 930 MHz a 10 mV offset on the first tap NMOS (0.6 by
+       0.13 um) moves its edge by 2.5 ps, so that device alone gives about
+       1.7 degrees of spacing sigma. The total was about 2.4 degrees per
+       spacing, and 14 of 20 samples missed 3 degrees.
+     - high
+     - The spread was split by device group (table in
+       ``doc/verification.md``). The first tap is now 3.0 by 1.2 um at
+       L 0.18, the output buffer has three fast stages instead of five slow
+       ones, and the ring devices are 1.25 times wider. The row is still
+       missed. Its best figure and the three attempts are in
+       ``signoff/pending`` and ``doc/failures.md``.
+     - row ``spacing_mismatch``, 20 samples at tt; ``make mismatch-split``
+   * - C2
+     - Over the same samples duty error reached 3.35 %, because every slow
+       buffer edge turned a threshold draw into width.
+     - high
+     - The three-stage buffer has fast edges, and each finger is its own
+       instance so its length draws average out.
+     - row ``duty_mismatch`` (at most 1.5 %, 20 samples)
+   * - C3
+     - ``high_pct`` took the maximum of the pulse, which is the gate-drain
+       kick of the last stage, so a pulse reaching 77 % read 90 %.
+     - high
+     - The level is the median over the middle half of each pulse. A case
+       with an 80 % plateau and a 10 % kick must read 80 and fail.
+     - ``tests/test_edges.py`` on ``tests/cases/wave_high_*.txt``
+   * - C4
+     - The NMOS leg had no bound, so band 7 at the top of VCTRL ran the ring
+       at 2.9 GHz at fast_cold (7.1 % duty, 74 % swing).
+     - medium
+     - A mirror of four times the filtered IBIAS under the leg clips it, and a
+       small unclipped leg keeps the tuning monotonic. The top of the range is
+       printed at every corner.
+     - ``pulse_top``, rows ``top_function`` and ``top_high_level``
+   * - C5
+     - The noise bench holds one stage at its trip point, so the bias chain's
+       flicker noise, common to all stages, cancels out of the estimate,
+       which is about 3 dB optimistic.
+     - medium
+     - Not built. The estimate will add the bias chain's term, printed apart,
+       and the mirrors will be made longer where that costs little.
+     - row ``phase_noise`` (stretch)
+   * - C6
+     - Over the mismatch samples only spacing was judged, and the spacing
+       measure passes over a pair with a dead output.
+     - low
+     - A row counts the working outputs over the samples.
+     - row ``function_mismatch``
+   * - C7
+     - The drive network was pasted into six decks and the trim loop into two,
+       which had drifted apart. ``ring_fullon`` rewired the top level by hand
+       without its wire loads.
+     - low
+     - ``benches/drive.spice`` and ``benches/trim.spice`` are included by
+       every deck that needs them, and ``ring_fullon`` instantiates the
+       product's own ``lo_path`` subcircuit.
+     - every bench
+   * - C8
+     - CI took 36.8 to 44.5 minutes on eight cores, against an aim of 30.
+     - medium
+     - The two configurations run side by side on half the cores each. The
+       time with the extracted core is in ``doc/verification.md`` and, while
+       over 30 minutes, in ``signoff/pending``.
+     - ``.ci/run``
+   * - C9
+     - On a fresh machine ``make pulse930`` failed at its plot, since
+       matplotlib lived only in CI's venv, and the plot overwrote a committed
+       file.
+     - medium
+     - The Makefile builds its own venv under ``build/`` for every target that
+       needs Python packages, and the plot goes to ``build/pulses_tt.png``.
+     - ``make pulse930`` with an empty HOME
+   * - V1
+     - The wider first tap moves its trip by only 10 to 17 mV, worth 4 to 8 ps
+       of width, while the second tap NMOS and the NAND inputs grew, so the
+       pulse could stay about 1 % wide at slow_hot.
+     - high
+     - Measured rather than estimated. At 930 MHz the duty error is within
+       1.5 % at all four corners with the extracted core (README).
+     - row ``duty`` at every corner
+   * - V2
+     - The tap trip and the ring's A/B crossing move apart at the skewed
+       process corners, so the duty error can take opposite signs at sf and
+       fs.
+     - medium
+     - A crossing-referenced tap would remove it and is the next step if the
+       skewed corners miss. ``make crossings`` runs sf and fs at 1.2 V.
+     - ``make crossings``
+   * - V3
+     - At 1.08 V with VCTRL at VDD the clip mirror can leave saturation, so
+       the top of band 7 follows the supply at ss.
+     - medium
+     - The top is measured at every corner with VCTRL at VDD - 0.2 V, and
+       coverage holds at slow_hot.
+     - ``pulse_top``, row ``coverage``
+   * - V4
+     - Above the clip the tuning gain drops about tenfold, and near the rail
+       at 1.08 V to a few uA/V, so a stepped check might read a reversal.
+     - low
+     - The residual leg keeps the gain positive.
+     - row ``monotonic``, all eight bands at every corner
+   * - V5
+     - The clip mirror's gate sat on raw IBIAS, which the boost switching
+       kicks.
+     - low
+     - The clip mirror now takes the filtered floor gate.
+     - ``start_discharged``, ``start_forced``
+   * - V6
+     - The bias lines are 25 % heavier while the boost and its 3 ns window are
+       unchanged, so start-up could slow.
+     - low
+     - Start-up from a discharged state and from forced wrong states is
+       measured at every corner.
+     - rows ``startup_discharged`` and ``startup_forced``
+   * - V7
+     - The preset holds P0 high while disabled, so mixer switch 0 stays on.
+     - low
+     - Accepted and stated in the pin table. The mixer is idle while EN is
+       low.
+     - README pin table
+   * - V8
+     - The larger ring, taps and gates raise the supply current.
+     - low
+     - Measured at 930 MHz at tt.
+     - row ``supply_current``
+   * - V9
+     - Each buffer finger carries the diffusion of a whole device, several fF
+       more than a drawn multi-finger device with shared diffusion.
+     - low
+     - Kept, since it errs towards slower edges. The buffers stay schematic.
+     - rows ``duty`` and ``high_level``

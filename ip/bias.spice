@@ -62,9 +62,16 @@ XPD1 control run_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.
 XPD2 diff run_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u                   $ minimum, holds the mirror off
 
 * NMOS leg
-XNL sum VCTRL nleg_s VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u                       $ narrow, its VGS keeps it saturated under the sum diode at 1.08 V
-XRN nleg_s nleg_b VSS rppd w=1u l=10u                                                                       $ 2.6 kohm, slope above the NMOS threshold
-XNLS nleg_b run_on VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u                    $ switch at the bottom, full gate drive
+* The leg's current stops at three times IBIAS, so VCTRL at its rail cannot run
+* the ring past the top of the range where the pulses still work. A small
+* unclipped leg keeps every control step raising the frequency above the clip.
+XNL sum VCTRL nleg_s VSS sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u          $ wide, little VGS lost under the sum diode at 1.08 V
+XRN nleg_s nleg_b VSS rppd w=2u l=10u                                                                       $ 1.3 kohm, slope above the NMOS threshold
+XNLS nleg_b run_on nleg_c VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u                    $ switch, full gate drive
+XNLC nleg_c floor_g VSS VSS sg13_lv_nmos w=7.2u l=0.3u ng=3 as=1.728p ad=1.728p ps=11.04u pd=11.04u           $ 3x XFL on the filtered floor gate, clips the leg at 60 uA
+XNR sum VCTRL nres_s VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u                       $ residual leg, an eighth of XNL
+XRNR nres_s nres_b VSS rppd w=0.5u l=30u                                                                     $ 16 kohm
+XNRS nres_b run_on VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                  $ switch
 
 * sum and its copy for the NMOS side
 XSUM sum sum VDD VDD sg13_lv_pmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u                     $ two DAC units, low VSG for the NMOS leg
@@ -112,9 +119,9 @@ XSPB2 VBN band2_n dacp_b2 VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.
 XSNB2 VBP BAND2 dacn_b2 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u                   $ 1 um per unit, BAND2
 
 * VBN master
-XMN VBN VBN VSS VSS sg13_lv_nmos w=12u l=0.2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u                    $ one main footer
+XMN VBN VBN VSS VSS sg13_lv_nmos w=24u l=0.4u ng=4 as=4.08p ad=4.08p ps=25.36u pd=25.36u                    $ 0.8 of a main footer, the ring runs at 1.25 times its current
 XMNP VBN run_n VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                        $ empties VBN in under 1 ns
-XMNC vbn_c VBN VSS VSS sg13_lv_nmos w=60u l=0.2u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u                  $ five more footers while boosting
+XMNC vbn_c VBN VSS VSS sg13_lv_nmos w=120u l=0.4u ng=20 as=21.4p ad=20.4p ps=134.9u pd=128.5u              $ four more main footers while boosting
 XMNCS VBN boost vbn_c VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u                     $ switch, small drop at 200 uA
 XRFI ref_i IBIAS VSS VSS sg13_lv_nmos w=4.8u l=0.3u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u             $ 2x XIB, 40 uA
 XRFS ref boost ref_i VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                      $ switch
@@ -124,9 +131,9 @@ XVNB vbn_b ref VDD VDD sg13_lv_pmos w=16u l=0.2u ng=4 as=4.24p ad=3.04p ps=26.12
 XVNBS VBN boost_late_n vbn_b VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u              $ switch
 
 * VBP master
-XMP VBP VBP VDD VDD sg13_lv_pmos w=24u l=0.2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u                    $ one main header
+XMP VBP VBP VDD VDD sg13_lv_pmos w=24u l=0.2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u                    $ 0.8 of a main header
 XMPU VBP run_on VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                       $ fills VBP in under 1 ns
-XMPC vbp_c VBP VDD VDD sg13_lv_pmos w=120u l=0.2u ng=20 as=24.6p ad=22.8p ps=140.2u pd=127.6u               $ five more headers while boosting
+XMPC vbp_c VBP VDD VDD sg13_lv_pmos w=120u l=0.2u ng=20 as=24.6p ad=22.8p ps=140.2u pd=127.6u               $ four more main headers while boosting
 XMPCS VBP boost_n vbp_c VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u                 $ switch, small drop at 200 uA
 XVPB vbp_b IBIAS VSS VSS sg13_lv_nmos w=19.2u l=0.3u ng=8 as=4.368p ad=3.648p ps=27.64u pd=22.24u           $ 8x XIB, 160 uA, five headers at band 0
 XVPBS VBP boost vbp_b VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u                     $ switch
@@ -141,6 +148,7 @@ XW6 control VSS cparasitic c=2f
 XW7 replica_s VSS cparasitic c=2f
 XW8 control_s VSS cparasitic c=2f
 XW9 nleg_s VSS cparasitic c=1f
+XW18 nleg_c VSS cparasitic c=1f
 XW10 floor_g VSS cparasitic c=1f
 XW11 ref VSS cparasitic c=2f
 XW12 timer VSS cparasitic c=2f

@@ -40,27 +40,4 @@ XDN5 dA4 tA4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 XDP6 dB4 tB4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ dummy
 XDN6 dB4 tB4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ dummy
 
-* ring and tap wiring
-XWA1 A1 VSS cparasitic c=3f
-XWB1 B1 VSS cparasitic c=3f
-XWA2 A2 VSS cparasitic c=3f
-XWB2 B2 VSS cparasitic c=3f
-XWA3 A3 VSS cparasitic c=3f
-XWB3 B3 VSS cparasitic c=3f
-XWA4 A4 VSS cparasitic c=3f
-XWB4 B4 VSS cparasitic c=3f
-XWtA1 tA1 VSS cparasitic c=3f
-XWtB1 tB1 VSS cparasitic c=3f
-XWtA2 tA2 VSS cparasitic c=3f
-XWtB2 tB2 VSS cparasitic c=3f
-XWtA3 tA3 VSS cparasitic c=3f
-XWtB3 tB3 VSS cparasitic c=3f
-XWtA4 tA4 VSS cparasitic c=3f
-XWtB4 tB4 VSS cparasitic c=3f
-XWd1 dB1 VSS cparasitic c=3f
-XWd2 dA2 VSS cparasitic c=3f
-XWd3 dB2 VSS cparasitic c=3f
-XWd4 dB3 VSS cparasitic c=3f
-XWd5 dA4 VSS cparasitic c=3f
-XWd6 dB4 VSS cparasitic c=3f
 .ends core

@@ -1,12 +1,10 @@
 * nand2: pulse gate of the core
 .subckt nand2 VDD VSS A B Y
 
-* The gate and the first two buffer stages favour the leading edge, so the
-* pulse runs wide through the small stages, and the last three stages take
-* the same time back. Both halves scale alike with corner speed.
-XPA Y A VDD VDD sg13_lv_pmos w=1.7u l=0.13u as=0.578p ad=0.578p ps=4.08u pd=4.08u              $ weak pull-up, PB rises late, first widening step
-XPB Y B VDD VDD sg13_lv_pmos w=1.7u l=0.13u as=0.578p ad=0.578p ps=4.08u pd=4.08u              $ B falling ends the pulse
-XNA Y A mid VSS sg13_lv_nmos w=2.85u l=0.13u ng=2 as=0.969p ad=0.5415p ps=7.06u pd=3.61u      $ top of stack, A rises last and starts the pulse
-XNB mid B VSS VSS sg13_lv_nmos w=2.85u l=0.13u ng=2 as=0.969p ad=0.5415p ps=7.06u pd=3.61u    $ strong stack, PB reaches ground inside the slow-corner window
-XWmid mid VSS cparasitic c=0.3f
+* A stronger pull-up would trim the width that the taps add to every pulse,
+* but it narrows the pulses at the slow corners twice as much as at tt.
+XPA Y A VDD VDD sg13_lv_pmos w=4.35u l=0.13u ng=2 as=1.479p ad=0.8265p ps=10.06u pd=5.11u                  $ pull-up a little stronger than the stack
+XPB Y B VDD VDD sg13_lv_pmos w=4.35u l=0.13u ng=2 as=1.479p ad=0.8265p ps=10.06u pd=5.11u                  $ B falling ends the pulse
+XNA Y A mid VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u                      $ top of stack, A rises last and starts the pulse
+XNB mid B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u                    $ as XNA
 .ends nand2

@@ -8,9 +8,19 @@
 
 Xenable VDD VSS EN run pre enable
 Xbias VDD VSS VCTRL IBIAS BAND0 BAND1 BAND2 run vbp vbn bias
-Xcore VDD VSS vbp vbn run pre pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 ck late core
+Xpath VDD VSS vbp vbn run pre P0 P1 P2 P3 P4 P5 P6 P7 lo_path
 
-* output buffers
+* wiring
+XWrun run VSS cparasitic c=8f
+XWpre pre VSS cparasitic c=6f
+XWvbp vbp VSS cparasitic c=4f
+XWvbn vbn VSS cparasitic c=4f
+.ends octophase
+
+* ring core and output buffers, from the starving biases to the mixer gates
+.subckt lo_path VDD VSS VBP VBN RUN PRE P0 P1 P2 P3 P4 P5 P6 P7
+
+Xcore VDD VSS VBP VBN RUN PRE pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 ck late core
 Xbuf0 VDD VSS pb0 P0 outbuf
 Xbuf1 VDD VSS pb1 P1 outbuf
 Xbuf2 VDD VSS pb2 P2 outbuf
@@ -27,8 +37,6 @@ Xck_load ck_q ck_qn ck VSS VDD VDD VSS sg13g2_dfrbp_1
 Xlate_load late_q late_qn VSS late VDD VDD VSS sg13g2_dfrbp_1
 
 * wiring
-XWrun run VSS cparasitic c=8f
-XWpre pre VSS cparasitic c=6f
 XWck ck VSS cparasitic c=3f
 XWlate late VSS cparasitic c=3f
 XWpb0 pb0 VSS cparasitic c=2f
@@ -39,4 +47,4 @@ XWpb4 pb4 VSS cparasitic c=2f
 XWpb5 pb5 VSS cparasitic c=2f
 XWpb6 pb6 VSS cparasitic c=2f
 XWpb7 pb7 VSS cparasitic c=2f
-.ends octophase
+.ends lo_path

@@ -13,6 +13,7 @@ IDEAL_DUTY_PCT = 100.0 / OUTPUTS
 PERIOD_TOLERANCE = 0.25
 ORDER_PERIOD_RATIO = 2.0
 ORDERED_EDGES_NEEDED = 3 * OUTPUTS
+HIGH_POINTS = 201
 
 
 class MeasureError(Exception):
@@ -91,11 +92,41 @@ def _record_cut(rising, falling):
     return min(open_rises, default=np.inf)
 
 
-def pulse_figures(edges, periods=8):
-    """Phase spacing and duty over the last full periods of P0.
+@dataclass(frozen=True)
+class PulseErrors:
+    """Signed errors of one record, each the mean over the measured periods.
 
-    edges holds, per output P0..P7, its rising times and its falling times.
+    spacing_deg[k] is the spacing from Pk to Pk+1 (P7 to the next P0) less
+    45 degrees, duty_pct[k] the duty of Pk less 12.5 %. Pairs and outputs
+    that are not ok hold NaN.
     """
+
+    outputs_ok: int
+    spacing_deg: np.ndarray
+    duty_pct: np.ndarray
+    period: float
+    window: tuple[float, float]
+
+
+@dataclass(frozen=True)
+class _PulseTable:
+    rise: np.ndarray
+    fall: np.ndarray
+    ok: np.ndarray
+    bounds: np.ndarray
+    period: float
+
+    @property
+    def outputs_ok(self):
+        return int(np.count_nonzero(self.ok))
+
+    @property
+    def window(self):
+        return (float(self.bounds[0]), float(self.bounds[-1]))
+
+
+def _pulse_table(edges, periods):
+    """One pulse of each output in each of the last full periods of P0."""
     if periods < 1:
         raise ValueError("periods must be at least 1")
     rising, falling = _edge_arrays(edges)
@@ -141,27 +172,65 @@ def pulse_figures(edges, periods=8):
         early = np.diff(rise[listed, j]) <= 0
         ok[listed[:-1][early]] = False
         ok[listed[1:][early]] = False
-    outputs_ok = int(np.count_nonzero(ok))
+    return _PulseTable(rise, fall, ok, bounds, float(period))
 
-    # Spacing and duty
-    pairs = [k for k in range(OUTPUTS) if ok[k] and ok[(k + 1) % OUTPUTS]]
-    if not pairs:
+
+def _signed_errors(table):
+    """Spacing (deg) and duty (%) errors per output and period, and the measured pairs."""
+    pairs = table.ok & np.roll(table.ok, -1)
+    if not pairs.any():
         raise TooFewPairsError(
-            f"no two adjacent outputs pulse in order ({outputs_ok} of {OUTPUTS} ok), "
+            f"no two adjacent outputs pulse in order ({table.outputs_ok} of {OUTPUTS} ok), "
             "so no spacing can be measured",
-            outputs_ok,
+            table.outputs_ok,
         )
-    following = np.vstack([rise[1:], bounds[1:]])
-    spacing_err = np.abs(360.0 * (following - rise) / period - IDEAL_SPACING_DEG)[pairs]
+    following = np.vstack([table.rise[1:], table.bounds[1:]])
+    spacing = 360.0 * (following - table.rise) / table.period - IDEAL_SPACING_DEG
+    duty = 100.0 * (table.fall - table.rise) / table.period - IDEAL_DUTY_PCT
+    return spacing, duty, pairs
+
+
+def pulse_errors(edges, periods=8):
+    """Signed spacing and duty errors per pair and output over the last full periods of P0.
+
+    edges holds, per output P0..P7, its rising times and its falling times.
+    """
+    table = _pulse_table(edges, periods)
+    spacing, duty, pairs = _signed_errors(table)
+    spacing[~pairs] = np.nan
+    duty[~table.ok] = np.nan
+    return PulseErrors(
+        outputs_ok=table.outputs_ok,
+        spacing_deg=spacing.mean(axis=1),
+        duty_pct=duty.mean(axis=1),
+        period=table.period,
+        window=table.window,
+    )
+
+
+def spacing_sigma(errors):
+    """RMS of the measured per-pair spacing errors, in degrees."""
+    measured = errors.spacing_deg[np.isfinite(errors.spacing_deg)]
+    return float(np.sqrt(np.mean(measured**2)))
+
+
+def pulse_figures(edges, periods=8):
+    """Worst phase spacing and duty error over the last full periods of P0.
+
+    edges holds, per output P0..P7, its rising times and its falling times.
+    """
+    table = _pulse_table(edges, periods)
+    spacing, duty, pairs = _signed_errors(table)
+    spacing_err = np.abs(spacing[pairs])
     row, _ = np.unravel_index(np.argmax(spacing_err), spacing_err.shape)
-    duty_err = np.abs(100.0 * (fall[ok] - rise[ok]) / period - IDEAL_DUTY_PCT)
+    duty_err = np.abs(duty[table.ok])
     return PulseFigures(
-        outputs_ok=outputs_ok,
+        outputs_ok=table.outputs_ok,
         spacing_err_deg=float(spacing_err.max()),
-        spacing_worst_pair=int(pairs[row]),
+        spacing_worst_pair=int(np.flatnonzero(pairs)[row]),
         duty_err_pct=float(duty_err.max()),
-        period=float(period),
-        window=(float(bounds[0]), float(bounds[-1])),
+        period=table.period,
+        window=table.window,
     )
 
 
@@ -219,22 +288,35 @@ def order_time(edges, t_enable):
 
 # Pulse high level
 
+def _held_level(t, v, rise, fall):
+    # Median by time over the middle half of the pulse, so that the end of a
+    # slow rise and the gate kick of the last buffer stage before the fall
+    # are left out as long as each fills less than half of that span.
+    grid = np.linspace(rise + 0.25 * (fall - rise), fall - 0.25 * (fall - rise), HIGH_POINTS)
+    return float(np.median(np.interp(grid, t, v)))
+
+
 def high_pct(t, waves, vdd, window):
-    """Lowest pulse peak of pulses rising in window, as a percentage of vdd."""
+    """Lowest held level of the pulses rising in window, as a percentage of vdd."""
     t = np.asarray(t, dtype=float)
     start, stop = window
     level = vdd / 2
-    peaks = []
+    held = []
     for v in waves:
         v = np.asarray(v, dtype=float)
         up, down = _crossing_indices(v, level)
         rise = _interpolate(t, v, level, up)
-        chosen = up[(rise >= start) & (rise < stop)]
-        ends = np.searchsorted(down, chosen, side="right")
-        peaks += [v[i + 1:down[e] + 1].max() for i, e in zip(chosen, ends) if e < len(down)]
-    if not peaks:
+        fall = _interpolate(t, v, level, down)
+        chosen = (rise >= start) & (rise < stop)
+        ends = np.searchsorted(down, up[chosen], side="right")
+        held += [
+            _held_level(t, v, begin, fall[e])
+            for begin, e in zip(rise[chosen], ends)
+            if e < len(down)
+        ]
+    if not held:
         raise MeasureError("no complete pulse in the window, so no high level")
-    return float(100.0 * min(peaks) / vdd)
+    return float(100.0 * min(held) / vdd)
 
 
 # Waveform files
@@ -334,7 +416,9 @@ def _pulse(args):
     path = _locate(args.file)
     vdd = _supply(args.vdd)
     t, waves = read_waves(path)
-    figures = pulse_figures(edges_from_waves(t, waves, vdd / 2), args.periods)
+    edges = edges_from_waves(t, waves, vdd / 2)
+    figures = pulse_figures(edges, args.periods)
+    errors = pulse_errors(edges, args.periods)
     high = high_pct(t, waves, vdd, figures.window)
     return [
         f"outputs_ok = {figures.outputs_ok}",
@@ -343,6 +427,7 @@ def _pulse(args):
         f"high_pct = {high:.3f}",
         f"period_ps = {figures.period * 1e12:.3f}",
         f"spacing_worst_pair = {figures.spacing_worst_pair}",
+        f"spacing_sigma_deg = {spacing_sigma(errors):.4f}",
     ]
 
 

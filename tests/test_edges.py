@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,6 +25,7 @@ PULSE_NAMES = [
     "high_pct",
     "period_ps",
     "spacing_worst_pair",
+    "spacing_sigma_deg",
 ]
 
 
@@ -103,6 +105,7 @@ def test_pulse_command_prints_every_figure():
     assert values["duty_err_pct"] == pytest.approx(0.8, abs=1e-4)
     assert values["high_pct"] == pytest.approx(95.0, abs=1e-3)
     assert values["period_ps"] == pytest.approx(1e12 * PERIOD, abs=1e-3)
+    assert values["spacing_sigma_deg"] == pytest.approx(1.0, abs=0.01)
 
 
 @pytest.mark.parametrize(
@@ -122,6 +125,65 @@ def test_worst_of_two_skews_from_waveform(name, pair):
     assert result.outputs_ok == 8
     assert result.spacing_err_deg == pytest.approx(3.0, abs=0.01)
     assert result.spacing_worst_pair == pair
+
+
+# Signed errors per pair and output
+
+def test_signed_errors_of_a_skew_on_p3():
+    # P3 late by 2 degrees: pair 2 is 2 degrees wide, pair 3 as much short
+    result = edges.pulse_errors(load_edges("edges_skew_p3.csv"))
+    assert result.outputs_ok == 8
+    assert result.spacing_deg == pytest.approx([0, 0, 2, -2, 0, 0, 0, 0], abs=1e-6)
+    assert result.duty_pct == pytest.approx([0] * 8, abs=1e-9)
+    assert result.period == pytest.approx(PERIOD, rel=1e-9)
+    assert edges.spacing_sigma(result) == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize(
+    "name, every, once",
+    [("edges_two_skews_ab.csv", 1, 5), ("edges_two_skews_ba.csv", 5, 1)],
+)
+def test_signed_errors_are_means_over_the_periods(name, every, once):
+    # One pair is 2 degrees wide in every period, the other 3 degrees short in
+    # one period of the eight, and pair 7 takes up both.
+    result = edges.pulse_errors(load_edges(name))
+    expected = np.zeros(8)
+    expected[every] = 2.0
+    expected[once] = -3.0 / 8
+    expected[7] = -2.0 + 3.0 / 8
+    assert result.spacing_deg == pytest.approx(expected, abs=1e-6)
+    assert result.spacing_deg.sum() == pytest.approx(0.0, abs=1e-9)
+
+
+def test_signed_duty_errors_per_output():
+    # P5 is 0.8 % wide in one period and P2 0.6 % narrow in another
+    result = edges.pulse_errors(load_edges("edges_duty_p5.csv"))
+    expected = np.zeros(8)
+    expected[5] = 0.8 / 8
+    expected[2] = -0.6 / 8
+    assert result.duty_pct == pytest.approx(expected, abs=1e-9)
+    assert result.spacing_deg == pytest.approx(np.zeros(8), abs=1e-9)
+
+
+def test_signed_errors_leave_a_dead_output_out():
+    result = edges.pulse_errors(load_edges("edges_dead_p3.csv"))
+    assert result.outputs_ok == 7
+    assert np.isnan(result.spacing_deg[[2, 3]]).all()
+    assert np.isnan(result.duty_pct[3])
+    assert result.spacing_deg[[0, 1, 4, 7]] == pytest.approx([0, 0, 0, 0], abs=1e-6)
+    assert result.spacing_deg[[5, 6]] == pytest.approx([1, -1], abs=1e-6)
+    assert edges.spacing_sigma(result) == pytest.approx(np.sqrt(2 / 6), abs=1e-6)
+
+
+def test_signed_errors_without_a_pair():
+    with pytest.raises(edges.TooFewPairsError) as failure:
+        edges.pulse_errors(load_edges("edges_even_only.csv"))
+    assert failure.value.outputs_ok == 4
+
+
+def test_signed_errors_need_the_periods():
+    with pytest.raises(edges.MeasureError, match="too few periods"):
+        edges.pulse_errors(load_edges("edges_skew_p3.csv"), periods=11)
 
 
 # Scaling and swaps
@@ -225,6 +287,33 @@ def test_high_level_is_taken_in_the_window_only():
     window = from_wave("wave_skew_p3.txt").window
     assert edges.high_pct(t, waves, 1.2, window) == pytest.approx(95.0, abs=1e-9)
     assert edges.high_pct(t, waves, 1.2, (0.0, window[1])) == pytest.approx(90.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["wave_high_kick_ab.txt", "wave_high_kick_ba.txt"])
+def test_high_level_is_the_plateau_not_the_kick(name):
+    # Plateaus of 80 % and 85 %, each kicked 10 % higher before the fall. The
+    # peaks are 90 % and 95 %.
+    result = run("pulse", f"tests/cases/{name}", "--vdd", "1.2", "--periods", "4")
+    assert result.returncode == 0, result.stderr
+    high = figures(result)["high_pct"]
+    assert high == pytest.approx(80.0, abs=0.01)
+    assert high < 90
+
+
+@pytest.mark.parametrize("name, held", [("wave_high_clean.txt", 93.0), ("wave_high_sloped.txt", 65.0)])
+def test_high_level_of_clean_and_sloped_pulses(name, held):
+    # The sloped pulse rises from 50 % to 80 % across its width, so its
+    # lowest point in the middle half is 57.5 % and its peak near 78 %.
+    t, waves = edges.read_waves(CASES / name)
+    window = from_wave(name, periods=4).window
+    assert edges.high_pct(t, waves, 1.2, window) == pytest.approx(held, abs=0.05)
+    assert edges.high_pct(t, waves, 0.6, window) == pytest.approx(2 * held, abs=0.1)
+
+
+def test_high_level_needs_a_whole_pulse_in_the_window():
+    t, waves = edges.read_waves(CASES / "wave_high_clean.txt")
+    with pytest.raises(edges.MeasureError, match="no complete pulse"):
+        edges.high_pct(t, waves, 1.2, (t[-1], t[-1] + PERIOD))
 
 
 # Start-up order

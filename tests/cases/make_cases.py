@@ -87,6 +87,32 @@ def trace(times, rise, fall, high=None):
     return v
 
 
+def shaped(times, rise, fall, top):
+    """Pulses with the edges of trace and a top that follows top(t, up, down) in between."""
+    v = np.zeros_like(times)
+    for up, down in zip(rise, fall):
+        ramp = np.minimum(VDD / 2 + SLOPE * (times - up), VDD / 2 + SLOPE * (down - times))
+        v = np.maximum(v, np.clip(np.minimum(ramp, top(times, up, down)), 0.0, None))
+    return v
+
+
+def flat(level):
+    return lambda t, up, down: np.full_like(t, level)
+
+
+def kicked(plateau, kick=0.1 * VDD):
+    # The kick ramps up over 15 ps from 50 ps before the 50 % fall, so its
+    # first 16 ps lie inside the middle half of a 134 ps pulse.
+    def top(t, up, down):
+        return plateau + kick * np.clip((t - (down - 50e-12)) / 15e-12, 0.0, 1.0)
+    return top
+
+
+def sloped(t, up, down):
+    # Rises from half to 80 % of VDD across the pulse, 65 % at its middle
+    return VDD / 2 + 0.3 * VDD * (t - up) / (down - up)
+
+
 def write_wave(name, times, columns):
     names = ["time"] + [column for column, _ in columns]
     with open(HERE / name, "w") as file:
@@ -269,7 +295,29 @@ def wave_cases():
     times, columns = wave(dead, record_end(4), 6)
     write_wave("wave_p0_dead.txt", times, columns)
 
+    high_cases()
     bad_inputs(*wave(ring(cycles=1), 0.3e-9, 7))
+
+
+def high_cases():
+    # P2 and P6 hold 80 % and 85 % of VDD, each with a 10 % kick before its fall
+    pulses = ring(cycles=7)
+    times = sample_times(record_end(7), 8)
+    for name, low, high in (("wave_high_kick_ab.txt", 2, 6), ("wave_high_kick_ba.txt", 6, 2)):
+        tops = {low: kicked(0.80 * VDD), high: kicked(0.85 * VDD)}
+        columns = [
+            (f"v(p{k})", shaped(times, rise, fall, tops.get(k, flat(VDD))))
+            for k, (rise, fall) in enumerate(pulses)
+        ]
+        write_wave(name, times, columns)
+
+    columns = [
+        (f"v(p{k})", shaped(times, rise, fall, flat(0.93 * VDD))) for k, (rise, fall) in enumerate(pulses)
+    ]
+    write_wave("wave_high_clean.txt", times, columns)
+
+    columns = [(f"v(p{k})", shaped(times, rise, fall, sloped)) for k, (rise, fall) in enumerate(pulses)]
+    write_wave("wave_high_sloped.txt", times, columns)
 
 
 def bad_inputs(times, columns):

@@ -1,8 +1,8 @@
 # octophase
 
-octophase is an eight-phase LO generator for the harmonic-reject mixer of a low-IF medical telemetry receiver, in IHP SG13G2 at 1.2 V. A latched, current-starved ring of four differential stages gives eight phases 45 degrees apart. Two tap inverters square each ring node, NAND gates cut each phase pair down to a 12.5 % pulse, and five-stage buffers drive the eight mixer switch gates. It tunes from 420 to 960 MHz with three band bits and a control voltage, which covers the 433 MHz and 902 to 928 MHz ISM bands and the 608 to 614 MHz WMTS band.
+octophase is an eight-phase LO generator for the harmonic-reject mixer of a low-IF medical telemetry receiver, in IHP SG13G2 at 1.2 V. A latched, current-starved ring of four differential stages gives eight phases 45 degrees apart. Two tap inverters square each ring node, NAND gates cut each phase pair down to a 12.5 % pulse, and three-stage buffers drive the eight mixer switch gates. It tunes from 420 to 960 MHz with three band bits and a control voltage, which covers the 433 MHz and 902 to 928 MHz ISM bands and the 608 to 614 MHz WMTS band.
 
-The whole block is hand-written SPICE on the kit's sg13_lv devices and rppd resistors, one block a file under `ip/`.
+The whole block is hand-written SPICE on the kit's sg13_lv devices and rppd resistors, one block a file under `ip/`. The core (ring, starving devices, taps and NAND gates) is drawn by `layout/core.tcl` from Magic's own device generators for the kit, and every bench runs with that layout extracted in place of the core's schematic.
 
 ```
           BAND[2:0]  VCTRL  IBIAS              EN
@@ -16,10 +16,11 @@ The whole block is hand-written SPICE on the kit's sg13_lv devices and rppd resi
          +-----------v--------------------------v-----+
          | core                                       |
          | 4 latched, starved delay stages (A1..B4)   |--> CK, LATE (order monitor, later)
+         | drawn in Magic, extracted in every bench   |
          | 2 tap inverters a node, 8 NAND2 gates      |
          +-----------+--------------------------------+
                      | PB0..PB7 (active low)
-        8 x outbuf (5 stages) --> P0..P7 --> mixer switch gates
+        8 x outbuf (3 stages) --> P0..P7 --> mixer switch gates
 ```
 
 ## Results
@@ -55,15 +56,17 @@ At 930 MHz the trim picked band 1 at 0.731 V (tt), band 5 at 0.562 V (slow_hot),
 
 ## Running it
 
-The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit under `PDK_ROOT` (`/opt/pdk`), Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failing item is on the pending list in `signoff/pending`.
+The project needs these tools on the machine: ngspice 45, Magic 8.3 and KLayout 0.30, the IHP SG13G2 kit under `PDK_ROOT` (`/opt/pdk`), Python 3 with `venv` (the Makefile installs the packages of `requirements.txt` into `build/venv`), and `signoff`, the project's sign-off command. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failing item is on the pending list in `signoff/pending`.
 
-The main job, the 930 MHz run at tt with its figures and a plot of the eight pulses in `doc/pulses_tt.png`:
+The main job, the 930 MHz run at tt with its figures and a plot of the eight pulses in `build/pulses_tt.png`:
 
     make pulse930
 
-The tests, exactly as CI runs them (pytest on the measurement code, then `signoff run` on `signoff/octophase.toml`):
+The tests, as CI runs them: `make test` draws the core, runs pytest and our layout-rule check, then `signoff run` on both configurations side by side.
 
-    bash .ci/run
+    make test
+
+Records outside CI, each written under `build/` and copied into `doc/verification.md` with its commit: `make mismatch-split` (spacing and duty spread by device group), `make mismatch-record` (200 fixed seeds at tt) and `make crossings` (the shortest benches at the crossings of the specification's ranges). `make picture` redraws `doc/core_layout.png`.
 
 ## Pins
 
@@ -83,6 +86,8 @@ The tests, exactly as CI runs them (pytest on the measurement code, then `signof
 | `ip/` | the circuit, one block a file: `octophase` (top-level wiring), `bias`, `enable`, `core`, `delay_cell`, `nand2`, `outbuf` |
 | `benches/` | ngspice decks, one a bench, and the mixer loads they share |
 | `meas/` | measurement code the decks call (edge timing, band edges and coverage), the pulse plot and the results table |
-| `tests/` | pytest tests of the measurement code on the synthetic cases in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, verification notes, design failures |
+| `tests/` | pytest tests of the measurement and layout-rule code on the synthetic cases in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `layout/` | the Magic script that draws the core, the picture script and our check of the latch-up tie distance and wide-metal spacing |
+| `verify/` | records outside CI: the mismatch split by device group, the 200-seed mismatch record and the corner crossings |
+| `signoff/` | the two sign-off configurations (`octophase.toml` for every row, `core.toml` for the drawn core), the locked limits and the pending list |
+| `doc/` | design review, verification notes, design failures, the layout picture |

@@ -54,3 +54,23 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Post commands with parentheses.** `signoff` runs a bench's post command through the shell, so `--signal v(xdut.ck)` was a syntax error and the post failed. The column name is now quoted in `signoff/octophase.toml`.
 
+
+## Mismatch and the top of the range
+
+The figures in this section come from scratch copies of the schematic with estimated core wiring (8 fF on each ring node, 14 fF on each tap net), run at tt unless a corner is named. "Replay" is a scratch bench that drives one NAND and one buffer from tap waveforms recorded in a full ring run.
+
+**Latched tap pair.** A cross-coupled pair between the two tap outputs of a stage squared the tap edges but added hysteresis, and the spacing spread grew. The single-stage tap straight into the NAND matched best (0.45 degree of spacing sigma from the taps) but was too slow to drive the NAND and its route at the top of the range at the slow corners. The taps stayed two inverters.
+
+**Five-stage buffer.** The buffer's deliberately slow edges turned every threshold draw into time. On replay at tt over 16 seeds, the NAND and buffer alone gave 1.17 degree of spacing sigma and 0.43 % of duty sigma, and at band 7 near the top of the control range the pulse held only 88 % of the supply at slow_hot. A three-stage buffer of fast stages gave 0.94 degree and 0.31 %, with the level near 100 %. Each of its fingers is now its own instance, so that the length draws of the fingers average out as they do in a drawn device.
+
+**Tap high time longer than half the period.** Each tap output stayed high 18 ps longer than half the period at 930 MHz, because the first tap inverter (2:1) tripped below the ring's A/B crossing. Every pulse gate takes the rising edge of one tap and the falling edge of the next, so every pulse came out 18 ps wide. The first tap inverter is now 3.0 to 1.2 um. A 3.6 um PMOS overshot and collapsed the pulses at slow_hot (duty 7.6 % short).
+
+**Duty trimmed by stage ratios.** Narrowing the pulse with a stronger NAND pull-up or a weaker buffer stage moved slow_hot about twice as far as tt, because such a skew scales with gate delay while the excess width from the taps does not. A 6 um pull-up read -0.1 % at tt and -4.2 % at slow_hot on replay. The pull-up stopped at 4.5 um, with duty errors of +1.0 % at tt and -0.4 % at slow_hot in full runs.
+
+**Top of band 7 under 1 GHz at slow_hot.** With the wiring estimates the top of band 7 (VCTRL at VDD - 0.2 V) was 972 MHz at slow_hot. The ring devices are now 1.25 times the bias masters, which raised it to about 1.05 GHz with the larger taps and gates.
+
+**VCTRL at its rail.** The NMOS leg had no bound, and band 7 with VCTRL at VDD ran the ring at 2.9 GHz at fast_cold. A mirror of four times IBIAS under the leg now clips it. At fast_cold the top reads 2424 MHz at VDD - 0.2 V and 2443 MHz at VDD.
+
+**Trim stuck at the clip.** With the clip, two trim probes in a row could land on the same end of the control range and read one frequency, and the trim gave up at fast_cold. The trim now steps the band when that happens and starts its secant again.
+
+**Spacing mismatch still too wide.** With the three-stage buffer, the tap ratio and the ring at 1.25 times the masters, and every finger of the core as its own instance as the extraction gives it, four seeds at tt gave 1.2 to 2.0 degrees of spacing sigma and a worst spacing of 1.5 to 3.7 degrees. The split by device group of this design has not been run yet.
