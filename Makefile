@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF_PATH := PATH=$(abspath $(VENV))/bin:$$PATH
 JOBS ?= $(shell nproc)
-HALF := $(shell echo $$(( ($(JOBS) + 1) / 2 )))
+CORE_JOBS ?= 2
 
 .PHONY: test pytest layout rules signoff picture pulse930 mismatch-split mismatch-record crossings clean
 
@@ -33,12 +33,14 @@ layout:
 rules: layout $(VENV)/ready
 	$(PYTHON) layout/rules.py build/layout/core.gds --check --report build/layout/spacing.txt
 
-# Both configurations run side by side, each on half of the cores; the
-# extracted core comes from the layout built above.
+# Both configurations run side by side; the extracted core comes from the
+# layout built above. The core configuration is short (one bench at four
+# corners), so it takes two workers and the long one takes every core:
+# the two overlap only for the core's first minutes.
 signoff: layout $(VENV)/ready
 	mkdir -p build
-	( $(SIGNOFF_PATH) signoff run -j $(HALF) signoff/octophase.toml > build/octophase.signoff.log 2>&1; echo $$? > build/octophase.status ) & \
-	( $(SIGNOFF_PATH) signoff run -j $(HALF) signoff/core.toml > build/core.signoff.log 2>&1; echo $$? > build/core.status ) & \
+	( $(SIGNOFF_PATH) signoff run -j $(JOBS) signoff/octophase.toml > build/octophase.signoff.log 2>&1; echo $$? > build/octophase.status ) & \
+	( $(SIGNOFF_PATH) signoff run -j $(CORE_JOBS) signoff/core.toml > build/core.signoff.log 2>&1; echo $$? > build/core.status ) & \
 	wait
 	cat build/core.signoff.log build/octophase.signoff.log
 	test "$$(cat build/core.status)" = 0 && test "$$(cat build/octophase.status)" = 0

@@ -948,7 +948,6 @@ foreach spacing {0.5 0.21} {
 }
 if {$best eq ""} {error "no place for the tap routes"}
 lassign $best - total plan
-greedy $order $total; puts stderr "LOADS [lsort -stride 2 [array get coupled]]" ;#DEBUG
 
 set wires $fixed
 foreach item $plan {

@@ -65,12 +65,24 @@ The figures in this section come from scratch copies of the schematic with estim
 
 **Tap high time longer than half the period.** Each tap output stayed high 18 ps longer than half the period at 930 MHz, because the first tap inverter (2:1) tripped below the ring's A/B crossing. Every pulse gate takes the rising edge of one tap and the falling edge of the next, so every pulse came out 18 ps wide. The first tap inverter is now 3.0 to 1.2 um. A 3.6 um PMOS overshot and collapsed the pulses at slow_hot (duty 7.6 % short).
 
-**Duty trimmed by stage ratios.** Narrowing the pulse with a stronger NAND pull-up or a weaker buffer stage moved slow_hot about twice as far as tt, because such a skew scales with gate delay while the excess width from the taps does not. A 6 um pull-up read -0.1 % at tt and -4.2 % at slow_hot on replay. The pull-up stopped at 4.5 um, with duty errors of +1.0 % at tt and -0.4 % at slow_hot in full runs.
+**Duty trimmed by stage ratios.** Narrowing the pulse with a stronger NAND pull-up or a weaker buffer stage moved slow_hot about twice as far as tt, because such a skew scales with gate delay while the excess width from the taps does not. A 6 um pull-up read -0.1 % at tt and -4.2 % at slow_hot on replay. With estimated wiring a 4.5 um pull-up gave +1.0 % at tt and -0.4 % at slow_hot in full runs.
 
 **Top of band 7 under 1 GHz at slow_hot.** With the wiring estimates the top of band 7 (VCTRL at VDD - 0.2 V) was 972 MHz at slow_hot. The ring devices are now 1.25 times the bias masters, which raised it to about 1.05 GHz with the larger taps and gates.
 
-**VCTRL at its rail.** The NMOS leg had no bound, and band 7 with VCTRL at VDD ran the ring at 2.9 GHz at fast_cold. A mirror of four times IBIAS under the leg now clips it. At fast_cold the top reads 2424 MHz at VDD - 0.2 V and 2443 MHz at VDD.
+**VCTRL at its rail.** The NMOS leg had no bound, and band 7 with VCTRL at VDD ran the ring at 2.9 GHz at fast_cold. A mirror of four times IBIAS under the leg clipped it, and the top at fast_cold read 2424 MHz at VDD - 0.2 V and 2443 MHz at VDD. With the drawn core the top at slow_hot rose to 1099 MHz, where only five outputs still pulsed, so the clip is now three times IBIAS (1076 MHz at slow_hot, eight outputs).
 
 **Trim stuck at the clip.** With the clip, two trim probes in a row could land on the same end of the control range and read one frequency, and the trim gave up at fast_cold. The trim now steps the band when that happens and starts its secant again.
 
 **Spacing mismatch still too wide.** With the three-stage buffer, the tap ratio and the ring at 1.25 times the masters, and every finger of the core as its own instance as the extraction gives it, four seeds at tt gave 1.2 to 2.0 degrees of spacing sigma and a worst spacing of 1.5 to 3.7 degrees. The split by device group of this design has not been run yet.
+
+**Duty with the drawn core.** The extracted core narrowed the pulses at slow_hot further than the wiring estimates did, and its tap nets were not equal (12.0 to 15.2 fF in one cut), which spread the duty of the eight outputs by up to 2 %. With a 4.5 um NAND pull-up slow_hot read down to -2.46 %. Tighter tap routes brought the spread to about 0.4 % at tt and 0.9 % at slow_hot, and the pull-up went to 4.35 um, between 4.1 um (tt +1.58 %, slow_hot -0.82 %) and the larger sizes that fail at the slow corners. A first tap of 3.2 um instead of 3.0 um moved slow_cold to -2.42 %, so the tap stayed at 3.0 um. These are `signoff sim` runs of pulse930 with the extracted core.
+
+## Layout
+
+**Long links in the first cut.** The first drawn core put 16 to 18 fF of wiring on each ring node and 23 to 26 fF on each tap net, and the ring no longer reached 930 MHz at slow_hot. The delay cell now runs from its outer edge to the middle as header, tap inverters, preset, main inverter and latch, so OP and ON cross only in the middle and the channel between the device rows is two shared tracks. The links dropped to about 12 fF and the tap nets to 12 to 15 fF.
+
+**Ring nodes still near 12 fF.** Inside one cell OP alone carries about 7.5 fF, 2.6 fF of it in the metal that the kit's generators draw themselves, and the link adds about 3 fF. Reaching 8 fF needs a cell with no routing channel between its rows.
+
+**Unequal tap nets.** Two of the tap routes cross in the middle of the lower half, and the inner taps couple to the ring links, so the tap nets differ by about 2 fF although all sixteen routes have one length. That spread shows as duty differences between outputs.
+
+**Overlapping vias passed silently.** Magic wrote a GDS with overlapping vias once and ended with status 0. The script now fails when `gds write` reports a problem.

@@ -1,8 +1,8 @@
 # Verification
 
-Every bench is a plain ngspice deck in `benches/` that includes `ip/octophase.spice`, so each one runs the whole circuit as transistors: enable, bias, ring, pulse gates and buffers. `signoff` supplies the kit's models for each corner, the temperature and the mismatch seed. The outputs drive the mixer load of `benches/loads.spice` (one sg13_lv_nmos gate of 10 um by 0.13 um plus 20 fF of `cparasitic` each). EN and BAND come through 100 ohm with 50 ps edges, VCTRL through 1 kohm, and IBIAS from a 20 uA source with 1 Mohm across it. CK and LATE each drive one input pin of a kit flip-flop (`sg13g2_dfrbp_1`) until the order monitor is in place.
+Every bench is a plain ngspice deck in `benches/` that includes `ip/octophase.spice` through `benches/drive.spice`, so each one runs the whole circuit as transistors: enable, bias, ring, pulse gates and buffers. In both sign-off configurations the core is the netlist that Magic extracts from the drawn layout (capacitance only), and the other blocks are schematic with estimated wire loads. `signoff` supplies the kit's models for each corner, the temperature and the mismatch seed. The outputs drive the mixer load of `benches/loads.spice` (one sg13_lv_nmos gate of 10 um by 0.13 um plus 20 fF of `cparasitic` each). EN and BAND come through 100 ohm with 50 ps edges, VCTRL through 1 kohm, and IBIAS from a 20 uA source with 1 Mohm across it. CK and LATE each drive one input pin of a kit flip-flop (`sg13g2_dfrbp_1`) until the order monitor is in place.
 
-Corners are those of the locked limits: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff, 1.32 V, -20 C), each with the resistor and capacitor corners named there. The mismatch run is 20 fixed-seed samples at tt.
+Corners are those of the locked limits: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff, 1.32 V, -20 C), each with the resistor and capacitor corners named there. The mismatch run is 20 fixed-seed samples at tt. The extraction gives one device per drawn finger, so every finger draws its own mismatch, where a schematic device with `ng` draws once.
 
 ## Benches
 
@@ -14,11 +14,13 @@ Corners are those of the locked limits: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 
 | start_discharged | every node at 0 V, EN rising at t = 0, band 0 and then band 7, both at VCTRL 0.2 V | `t_order_ns` (the worse of the two) | 3 ps |
 | start_forced | ring forced into a third-harmonic snapshot, all nodes high, and the preset reversed in phase order, EN rising at t = 0, band 0 at 0.2 V | `t_order_ns` (the worst of the three) | 3 ps |
 | noise | VCTRL trimmed to 600 MHz, slew of a ring node, `.noise` of one stage held at its switching point | `pn_1mhz_dbc`, an estimate | 3 ps |
-| ring_fullon | the core with its headers and footers at the rails | `f_fullon_mhz` | 1 ps |
+| ring_fullon | the product's `lo_path` (core, buffers, flip-flop loads) with its headers and footers at the rails | `f_fullon_mhz` | 1 ps |
+| pulse_top | band 7 at VCTRL = VDD - 0.2 V, the top of the tuning range, recorded after start-up | `f_top_mhz`, `outputs_ok`, `high_pct`, `spacing_err_deg`, `duty_err_pct` | 2 ps |
+| rules (core) | our KLayout script on the drawn GDS, for the cell that the extracted netlist names | `tie_distance_um`, `wide_spacing_violations` | |
 
 A frequency is read from whole periods of CK after 2 ns of settling in each setting, and a setting that holds fewer than three such periods is an error. Each setting of `tune` and `kvco` lasts 2 ns plus three periods of the lowest frequency we expect there at the slow corners, less 15 %. Frequency is read at CK, a tap of ring node A1, because the pulse outputs are not meant to work far above 960 MHz and the upper bands reach 2 GHz at tt.
 
-Spacing, duty, high level and order come from the 50 % crossings of the loaded outputs, computed by `meas/edges.py`. Band edges, coverage and monotonicity come from `meas/tuning.py`. Both have pytest tests on synthetic cases in `tests/cases/` (a known skew on one pair, unequal skews in both orders, a factor of 2, a swapped edge, and missing, truncated or non-numeric input).
+Spacing, duty and order come from the 50 % crossings of the loaded outputs, computed by `meas/edges.py`. The high level is the median of each pulse over the middle half of its width, as a share of the supply, and the lowest over the outputs. A maximum would read the kick that the last stage couples through its gate-drain capacitance when the pulse ends, so a pulse with an 80 % plateau and a 10 % kick reads 80 and fails. `spacing_sigma_deg` is the standard deviation of the eight spacings about 45 degrees. Band edges, coverage and monotonicity come from `meas/tuning.py`. Both have pytest tests on synthetic cases in `tests/cases/` (a known skew on one pair, unequal skews in both orders, a factor of 2, a swapped edge, and missing, truncated or non-numeric input).
 
 ## Start-up order
 
@@ -35,6 +37,36 @@ Spacing, duty, high level and order come from the 50 % crossings of the loaded o
 ## Phase noise estimate
 
 ngspice has no periodic noise analysis, so `noise` makes an estimate from `.noise`. It trims VCTRL to 600 MHz, reads the slew of ring node A1 at mid-rail, then holds one copy of the delay cell at its switching point (each main inverter's input tied to its output, starving currents from a second bias copy at the same setting). `.noise` with a current source at the stage output gives the noise current into that node, and `.ac` gives the node capacitance. A stage delay of T/8 integrates that current onto the node, so one transition has a jitter variance of S_i (T/8) / (2 (C slew)^2). Eight transitions make a period, and L(fm) = f^3 sigma_T^2 / fm^2. S_i is taken at 1 MHz, so flicker noise at the offset is counted as if it were white. In the sign-off run of commit 52cabbf at tt this gives -81.6 dBc/Hz (S_i 152 pA^2/Hz at 1 MHz and 17.1 pA^2/Hz at 100 MHz, C 17.2 fF, slew 3.65 V/ns, VCTRL 0.464 V in band 1), which misses the stretch row of -95 dBc/Hz. With the 100 MHz density alone it would read about 9.5 dB lower. The kit's rppd makes thermal noise in `.noise` (a 7.8 kohm rppd gave 11.34 nV/sqrt(Hz) against 11.37 from 4kTR), so the bias copy's resistors are counted.
+
+## The drawn core
+
+`layout/core.tcl` places Magic's own generators for every device of `ip/core.spice` and wires them. The four delay cells sit on a 2 by 2 grid, mirrored so that every ring link, the crossed one included, is 37.9 um long, and the eight NAND gates sit in one row between the cell rows, each input fed by a 43.2 um route. `make layout` prints every length. In the extraction of the committed layout the wiring on the ring nodes is 11.9 to 12.4 fF and on the tap nets 12.2 to 14.7 fF (`signoff extract`, wiring capacitance only). The tap nets are not yet equal, and that spread shows as a duty spread of about 0.4 % between outputs at tt and 0.9 % at slow_hot.
+
+DRC (the kit's KLayout deck) and LVS (netgen) run in `signoff/core.toml`. That configuration also runs `pulse930` for `core_spacing` and our `rules` bench, which measures two rules on the GDS that the kit's deck leaves out: every N+ diffusion in the substrate within 20 um of a contacted substrate tie (LU.b), and the wide-metal spacings of Metal1 to Metal5 and TopMetal2. Its tests build small layouts at test time.
+
+## Mismatch
+
+We split the spacing spread by device group with `make mismatch-split`, which runs `pulse930` at tt on four fixed seeds in copies of the project where every device outside one group has `mm_ok=0`. The copies simulate the schematic core, since the switches act on the schematic. The table below is from the first circuit (the five-stage buffer, ring devices at the size of the masters, commit f21bba6), before the changes that followed it. Each figure is the spacing sigma in degrees at 930 MHz.
+
+| Group | Spacing sigma (deg) |
+|---|---|
+| all devices | 2.041 |
+| ring main inverters | 0.354 |
+| latch | 0.247 |
+| headers | 0.370 |
+| footers | 0.518 |
+| taps (with the CK, LATE and dummy inverters) | 1.597 |
+| preset | 0.033 |
+| NAND gates | 0.205 |
+| buffers | 1.334 |
+| bias and enable | 0.028 |
+| outside ip/ (loads, flip-flops) | 0.034 |
+
+The taps and the buffers carried most of it, and the duty sigma (0.826 % with all devices) came mostly from the buffers and the bias. The buffer is now three fast stages with every finger its own instance. On a scratch bench that replays recorded tap waveforms into one NAND and one buffer at tt, the NAND and buffer together went from 1.17 to 0.94 degree of spacing sigma and from 0.43 % to 0.31 % of duty sigma over 16 seeds. The split has not been run again on the present design. The row `spacing_mismatch` is still missed (figures in the README), and the 200-seed record of `make mismatch-record` has not been run on this design.
+
+## Corner crossings
+
+`make crossings` runs `pulse930`, `pulse_top`, `start_discharged` and `tune` at the crossings of the specification's ranges (ff at 1.08 V and 85 C, ss with bcs passives at both supply ends, ff with wcs passives at both supply ends, and sf and fs at 1.2 V). It has not been run on the present design, so those corners are unchecked. The fast, hot, low-supply case runs in CI as the rows `function_fast_hot_low` and `duty_fast_hot_low` on fast_cold at 1.08 V and 85 C.
 
 ## Run time
 
