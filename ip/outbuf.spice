@@ -4,9 +4,9 @@
 * Every finger is its own instance, as it is drawn, so each draws its own
 * mismatch and the length draws average out.
 * stage 1
-XMP1a N1 PB VDD VDD sg13_lv_pmos w=1.75u l=0.13u as=0.595p ad=0.595p ps=4.18u pd=4.18u                  $ fanout near 3 from the pulse gate
+XMP1a N1 PB VDD VDD sg13_lv_pmos w=1.75u l=0.13u as=0.595p ad=0.595p ps=4.18u pd=4.18u                  $ fanout near 3 from the pulse gate; N1 rise starts the pulse
 XMP1b N1 PB VDD VDD sg13_lv_pmos w=1.75u l=0.13u as=0.595p ad=0.595p ps=4.18u pd=4.18u
-XMN1a N1 PB VSS VSS sg13_lv_nmos w=1.72u l=0.13u as=0.5848p ad=0.5848p ps=4.12u pd=4.12u                $ slow N1 fall keeps the leading edge ahead
+XMN1a N1 PB VSS VSS sg13_lv_nmos w=1.72u l=0.13u as=0.5848p ad=0.5848p ps=4.12u pd=4.12u                $ about as strong as the PMOS pair; N1 fall ends the pulse
 
 * stage 2
 XMP2a N2 N1 VDD VDD sg13_lv_pmos w=1.958u l=0.13u as=0.6657p ad=0.6657p ps=4.596u pd=4.596u             $ PMOS-leaning, quick N2 rise ends the pulse
