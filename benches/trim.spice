@@ -67,6 +67,11 @@ while done = 0
     else
       if runs = secant_start
         let v_next = vc + (target - f)*supply/(0.8*f)
+        * The guessed slope overshoots where the NMOS leg turns off, and a
+        * probe far below the target would hold too few periods.
+        if v_next < vc - 0.15
+          let v_next = vc - 0.15
+        end
       else
         if f = f_prev
           let v_next = -1
