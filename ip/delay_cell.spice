@@ -31,12 +31,17 @@ XPD2 ON PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 * The first tap inverter is the only one that sees the slow ring edge. It is
 * long for matching, and its 2.5:1 ratio puts its trip near the A/B crossing,
 * where a lower trip would stretch the tap's high time and every pulse with it.
+* In the drawn cell the TN net runs beside the NMOS row and carries about
+* 0.9 fF more than TP, and with equal sizes the ON-side taps lagged by about
+* 0.9 degree (extracted, tt). The ON side's second inverter is 0.87 of the OP
+* side's, so it loads the slow first inverter less, which cuts the lag to
+* about 0.5 degree.
 XTA1 tp1 OP VDD VDD sg13_lv_pmos w=3u l=0.18u as=1.02p ad=1.02p ps=6.68u pd=6.68u                       $ trip near the ring crossing
 XTB1 tp1 OP VSS VSS sg13_lv_nmos w=1.2u l=0.18u as=0.408p ad=0.408p ps=3.08u pd=3.08u                   $ L 0.18 halves the length draw of a 0.13 device
 XTC1 TP tp1 VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u              $ drives two pulse gates and the matched route
 XTD1 TP tp1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u                  $ 2.5:1 under XTC1
 XTA2 tn1 ON VDD VDD sg13_lv_pmos w=3u l=0.18u as=1.02p ad=1.02p ps=6.68u pd=6.68u                       $ as XTA1
 XTB2 tn1 ON VSS VSS sg13_lv_nmos w=1.2u l=0.18u as=0.408p ad=0.408p ps=3.08u pd=3.08u                   $ as XTB1
-XTC2 TN tn1 VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u              $ as XTC1
-XTD2 TN tn1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u                  $ as XTD1
+XTC2 TN tn1 VDD VDD sg13_lv_pmos w=6.525u l=0.13u ng=2 as=2.219p ad=1.24p ps=14.41u pd=7.285u           $ 0.87 of XTC1, evens out the heavier TN net
+XTD2 TN tn1 VSS VSS sg13_lv_nmos w=2.61u l=0.13u ng=2 as=0.8874p ad=0.4959p ps=6.58u pd=3.37u           $ 0.87 of XTD1
 .ends delay_cell

@@ -77,6 +77,8 @@ The figures in this section come from scratch copies of the schematic with estim
 
 **Duty with the drawn core.** The extracted core narrowed the pulses at slow_hot further than the wiring estimates did, and its tap nets were not equal (12.0 to 15.2 fF in one cut), which spread the duty of the eight outputs by up to 2 %. With a 4.5 um NAND pull-up slow_hot read down to -2.46 %. Tighter tap routes brought the spread to about 0.4 % at tt and 0.9 % at slow_hot, and the pull-up went to 4.35 um, between 4.1 um (tt +1.58 %, slow_hot -0.82 %) and the larger sizes that fail at the slow corners. A first tap of 3.2 um instead of 3.0 um moved slow_cold to -2.42 %, so the tap stayed at 3.0 um. These are `signoff sim` runs of pulse930 with the extracted core.
 
+**Duty missed at the slow corners with the drawn core.** In the sign-off run of commit 0efeff6 the duty error read 1.37 % at tt, 1.50 % at slow_hot, 1.68 % at slow_cold and 1.59 % on fast_cold at 1.08 V and 85 C. Two causes. At the slow corners the buffer's first stage left N1 at 0.98 to 1.00 V of 1.08 V, and each later stage cut the unfinished pulse shorter, so any narrowing of the pulse at the NAND came out about twice as large at the output. And the ON-side taps lagged the OP-side ones by about 0.9 degree because the TN net carries about 0.9 fF more in the drawn cell, which spread the duty of the eight outputs. The buffer's first two stages are now larger (stage 1 at 5 um and 3.4 um, stage 2 pull-down at 4.6 um, stage 3 pull-down at 9.6 um), which gives full swing at the slow corners, narrows the gap between the mean duty at tt and at slow_hot from 2.1 % to 1.8 % and the spread of the eight outputs at slow_hot from 1.0 % to 0.6 %, and the ON side's second tap inverter is 0.87 of the OP side's. Scratch reruns of the recorded part of `pulse930` at the control voltage that the sign-off run had trimmed (the ring is unchanged) read 1.24 % at tt, 1.06 % at slow_hot, 1.14 % at slow_cold, 1.20 % at fast_cold and 1.33 % at the fast, hot, low-supply point. Tried and dropped, with buffers of this kind: a 3.6 um first tap PMOS (it loads the ring, which then trims into another band, and slow_hot read 2.16 % after the trim), headers at 0.9 of the footers (spacing 0.6 degree worse) and at 0.96 (slow_hot 2.86 % after the trim) and a 6 um NAND pull-up (pulses collapsed to 80 % of the supply at the slow corners).
+
 ## Layout
 
 **Long links in the first cut.** The first drawn core put 16 to 18 fF of wiring on each ring node and 23 to 26 fF on each tap net, and the ring no longer reached 930 MHz at slow_hot. The delay cell now runs from its outer edge to the middle as header, tap inverters, preset, main inverter and latch, so OP and ON cross only in the middle and the channel between the device rows is two shared tracks. The links dropped to about 12 fF and the tap nets to 12 to 15 fF.
