@@ -154,7 +154,7 @@ corner named.
      - The NMOS leg had no bound, so band 7 at the top of VCTRL ran the ring
        at 2.9 GHz at fast_cold (7.1 % duty, 74 % swing).
      - medium
-     - A mirror of four times the filtered IBIAS under the leg clips it, and a
+     - A mirror of three times the filtered IBIAS under the leg clips it, and a
        small unclipped leg keeps the tuning monotonic. The top of the range is
        printed at every corner.
      - ``pulse_top``, rows ``top_function`` and ``top_high_level``
@@ -184,9 +184,10 @@ corner named.
    * - C8
      - CI took 36.8 to 44.5 minutes on eight cores, against an aim of 30.
      - medium
-     - The two configurations run side by side on half the cores each. The
-       time with the extracted core is in ``doc/verification.md`` and, while
-       over 30 minutes, in ``signoff/pending``.
+     - The two configurations run side by side, the short core configuration
+       on two workers and the full one on every core. The time with the
+       extracted core is in ``doc/verification.md`` and, while over 30
+       minutes, in ``signoff/pending``.
      - ``.ci/run``
    * - C9
      - On a fresh machine ``make pulse930`` failed at its plot, since
@@ -201,8 +202,12 @@ corner named.
        of width, while the second tap NMOS and the NAND inputs grew, so the
        pulse could stay about 1 % wide at slow_hot.
      - high
-     - Measured rather than estimated. At 930 MHz the duty error is within
-       1.5 % at all four corners with the extracted core (README).
+     - Measured rather than estimated. The first sign-off run with the
+       extracted core missed at the slow corners (1.68 % at slow_cold),
+       because the buffer's first stage did not reach the rail there and
+       every later stage cut the pulse shorter. The buffer's first two
+       stages are now larger, and the duty error of the sign-off run is in
+       the README for every corner.
      - row ``duty`` at every corner
    * - V2
      - The tap trip and the ring's A/B crossing move apart at the skewed

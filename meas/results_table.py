@@ -1,4 +1,8 @@
-"""Markdown table of every row at every corner, from a sign-off run's values.csv."""
+"""Markdown table of every row at every corner, from a sign-off run's values.csv.
+
+The last column is the netlist that signoff names for the row's runs: "layout"
+where every cell of the bench is extracted, "schematic" where any is not.
+"""
 
 import csv
 import sys
@@ -27,6 +31,7 @@ def main(argv=None):
     with open(argv[0], newline="") as file:
         for record in csv.DictReader(file):
             row = rows.setdefault(record["row"], {"bound": "", "unit": record["unit"], "values": {}})
+            row.setdefault("netlists", set()).add(record.get("netlist") or "unknown")
             where = record["where"]
             corner = where.split()[0]
             value = float(record["value"])
@@ -50,7 +55,7 @@ def main(argv=None):
             else:
                 cells.append("")
         limit = f"{row['bound']} {row['unit']}".strip()
-        netlist = "schematic" if any(cells) else "no value"
+        netlist = " and ".join(sorted(row.get("netlists", []))) or "no value"
         print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {netlist} |")
     return 0
 

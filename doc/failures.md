@@ -50,6 +50,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Start-up record too short at slow_cold.** With 32 ns, `start_forced` at slow_cold held 23 ordered edges after order began, one short of the 24 that decide it, so the first full sign-off run failed there. The start-up records are now 40 ns long.
 
+**Noise trim probe below the knee.** In the sign-off run of commit 0efeff6 the `noise` bench printed no figure. Its trim starts at mid control in band 1 (768 MHz at tt), and the first secant step, on a guessed slope, went down to 0.27 V, where the NMOS leg is off and the ring ran near 410 MHz, so the probe record held fewer than three periods. The first secant step of the shared trim now goes at most 0.15 V down, and the bench reads -84.3 dBc/Hz at tt in a `signoff sim` run.
+
 **Phase noise read from an amplitude density.** The first `noise` estimate read +27 dBc/Hz, because ngspice gives `inoise_spectrum` in A/sqrt(Hz) and the deck used it as a power density. The deck now squares it.
 
 **Post commands with parentheses.** `signoff` runs a bench's post command through the shell, so `--signal v(xdut.ck)` was a syntax error and the post failed. The column name is now quoted in `signoff/octophase.toml`.

@@ -40,7 +40,7 @@ ngspice has no periodic noise analysis, so `noise` makes an estimate from `.nois
 
 ## The drawn core
 
-`layout/core.tcl` places Magic's own generators for every device of `ip/core.spice` and wires them. The four delay cells sit on a 2 by 2 grid, mirrored so that every ring link, the crossed one included, is 37.9 um long, and the eight NAND gates sit in one row between the cell rows, each input fed by a 43.2 um route. `make layout` prints every length. In the extraction of the committed layout the wiring on the ring nodes is 11.9 to 12.4 fF and on the tap nets 12.2 to 14.7 fF (`signoff extract`, wiring capacitance only). The tap nets are not yet equal, and that spread shows as a duty spread of about 0.4 % between outputs at tt and 0.9 % at slow_hot.
+`layout/core.tcl` places Magic's own generators for every device of `ip/core.spice` and wires them. The four delay cells sit on a 2 by 2 grid, mirrored so that every ring link, the crossed one included, is 37.9 um long, and the eight NAND gates sit in one row between the cell rows, each input fed by a 43.2 um route. `make layout` prints every length. In the extraction of the committed layout the wiring on the ring nodes is 11.9 to 12.4 fF and on the tap nets 12.2 to 14.5 fF (`signoff extract`, wiring capacitance only, coupling included). The TN nets carry about 0.9 fF more than the TP nets, because TN runs in the channel row beside the NMOS devices, and the ON side's second tap inverter is smaller to make up for it (`doc/failures.md`). The ring nodes of the first stage couple less to each other (1.75 fF between A1 and B1 against 2.2 to 2.5 fF in the other stages), and what is left of both shows as about 0.5 degree of systematic spacing error and a duty spread of about 0.3 % between outputs at tt and 0.6 % at slow_hot (scratch reruns at the sign-off run's trimmed control voltage).
 
 DRC (the kit's KLayout deck) and LVS (netgen) run in `signoff/core.toml`. That configuration also runs `pulse930` for `core_spacing` and our `rules` bench, which measures two rules on the GDS that the kit's deck leaves out: every N+ diffusion in the substrate within 20 um of a contacted substrate tie (LU.b), and the wide-metal spacings of Metal1 to Metal5 and TopMetal2. Its tests build small layouts at test time.
 
