@@ -32,8 +32,12 @@ save v(vdd) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(xdut.run)
 * band 0 at the bottom of the control range
 run
 let half = v(vdd)[0]/2
+* RUN's last rise: the supply step at t = 0 couples RUN up to about half the
+* supply (0.69 V at fast_cold), where it wavers for about 20 ps and then
+* falls. Its first rise through half the supply came at 2 ps there, which is
+* not the enable delay.
 let t_run = -1
-meas tran t_run when v(xdut.run)=$&half rise=1
+meas tran t_run when v(xdut.run)=$&half rise=last
 if t_run < 0
   echo "start_discharged: RUN never rises, no figures printed"
   quit 1

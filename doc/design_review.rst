@@ -35,7 +35,7 @@ corner named.
      - The stage was sized from fully-on ring runs at slow_cold. The NAND gates
        now hang behind two tap inverters, so the ring node carries one small
        inverter instead of two gate inputs. ``ring_fullon`` gives 1632 MHz at
-       slow_cold against the plan's 1.3 GHz (sign-off run of 52cabbf).
+       slow_cold against the 1.3 GHz that leaves band 7 headroom (sign-off run of 52cabbf).
      - ``ring_fullon``, row ``fullon_frequency`` at slow_hot and slow_cold
    * - R3
      - A 4 ns step with 2 ns of settling holds less than one period at

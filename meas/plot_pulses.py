@@ -16,7 +16,7 @@ def main(argv=None):
     parser.add_argument("data", help="wrdata record with v(p0)..v(p7)")
     parser.add_argument("png")
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--title", default="P0..P7 at 930 MHz, tt, schematic (pulse930)")
+    parser.add_argument("--title", default="P0..P7 at 930 MHz, tt, extracted core (pulse930)")
     args = parser.parse_args(argv)
     try:
         t, waves = read_waves(args.data)

@@ -4,7 +4,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Ring
 
-**Fully-on ring at 0.70 GHz at slow_cold.** The first stage (1 um NMOS, latch at half the main inverter, starving devices 0.3 um long) ran at 0.70 GHz fully on, against the plan's 1.3 GHz. The latch fought every transition and the headers dropped too much voltage. We doubled the main inverter, cut the latch to a quarter, shortened the starving devices to 0.2 um and made them six times the main width. With the taps below, `ring_fullon` gives 1632 MHz at slow_cold in the sign-off run of commit 52cabbf.
+**Fully-on ring at 0.70 GHz at slow_cold.** The first stage (1 um NMOS, latch at half the main inverter, starving devices 0.3 um long) ran at 0.70 GHz fully on, against the 1.3 GHz that leaves band 7 headroom where the ring is slowest. The latch fought every transition and the headers dropped too much voltage. We doubled the main inverter, cut the latch to a quarter, shortened the starving devices to 0.2 um and made them six times the main width. With the taps below, `ring_fullon` gives 1632 MHz at slow_cold in the sign-off run of commit 52cabbf.
 
 **Bias lines too slow to slew at the floor current.** VBP and VBN carry 0.5 pF and 0.25 pF of starving gates. A master at a fraction of one starving device would take over 20 ns to slew 0.55 V from the rail at band 0. The masters are now the size of one main header and footer (1:1), and for about 3 ns after RUN rises they run at six times their size from IBIAS-fed currents. Band 0 at 0.2 V settles to 5 % within 7.8 ns at slow_cold.
 
@@ -51,6 +51,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Start-up record too short at slow_cold.** With 32 ns, `start_forced` at slow_cold held 23 ordered edges after order began, one short of the 24 that decide it, so the first full sign-off run failed there. The start-up records are now 40 ns long.
 
 **Noise trim probe below the knee.** In the sign-off run of commit 0efeff6 the `noise` bench printed no figure. Its trim starts at mid control in band 1 (768 MHz at tt), and the first secant step, on a guessed slope, went down to 0.27 V, where the NMOS leg is off and the ring ran near 410 MHz, so the probe record held fewer than three periods. The first secant step of the shared trim now goes at most 0.15 V down, and the bench reads -84.3 dBc/Hz at tt in a `signoff sim` run.
+
+**Enable delay read at t = 0.** In the sign-off run of commit 3d3edba `start_discharged` read an enable delay of 0.002 ns at fast_cold. The supply step at t = 0 couples RUN up to 0.69 V, half the supply is 0.66 V, and RUN wavered across it at 2 ps before falling to 0 V by 200 ps and rising for real near 0.8 ns. The bench now takes RUN's last rise through half the supply.
 
 **Phase noise read from an amplitude density.** The first `noise` estimate read +27 dBc/Hz, because ngspice gives `inoise_spectrum` in A/sqrt(Hz) and the deck used it as a power density. The deck now squares it.
 

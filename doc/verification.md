@@ -28,15 +28,15 @@ Spacing, duty and order come from the 50 % crossings of the loaded outputs, comp
 
 ## Step size of the frequency-only benches
 
-`tune`, `kvco`, the trim probes of `pulse930` and `noise`, and the start-up benches use a 3 ps maximum step. We checked it on `kvco` in band 3 at tt (schematic), running the deck of a `signoff sim` run again with a 1 ps step. The five frequencies agreed within 0.04 % (largest difference 1559.71 against 1559.08 MHz at VCTRL 1.0 V), inside the 0.2 % that the plan allows. The recorded part of `pulse930`, which measures spacing and duty, runs at 2 ps. We checked that on the trimmed tt setting (schematic, the deck of a `signoff sim` run with the trim removed) against a 1 ps run: spacing error 0.0354 against 0.0368 degree, duty error 0.1739 against 0.1747 %, period within 0.06 ps.
+`tune`, `kvco`, the trim probes of `pulse930` and `noise`, and the start-up benches use a 3 ps maximum step. We checked it on `kvco` in band 3 at tt (schematic), running the deck of a `signoff sim` run again with a 1 ps step. The five frequencies agreed within 0.04 % (largest difference 1559.71 against 1559.08 MHz at VCTRL 1.0 V), inside the 0.2 % to which the benches must read frequency. The recorded part of `pulse930`, which measures spacing and duty, runs at 2 ps. We checked that on the trimmed tt setting (schematic, the deck of a `signoff sim` run with the trim removed) against a 1 ps run: spacing error 0.0354 against 0.0368 degree, duty error 0.1739 against 0.1747 %, period within 0.06 ps.
 
 ## The fully-on ring
 
-`ring_fullon` runs the core with its headers at VSS and footers at VDD, loaded by the buffers and mixer loads. In the sign-off run of commit 52cabbf it runs at 1632 MHz at slow_cold and 1589 MHz at slow_hot (schematic), against the plan's 1.3 GHz. The row `fullon_frequency` holds it at 1.3 GHz at slow_hot and slow_cold.
+`ring_fullon` runs the product's `lo_path` (the extracted core, the buffers and the mixer loads) with its headers at VSS and footers at VDD. The row `fullon_frequency` holds it at 1.3 GHz or more at slow_hot and slow_cold, so that band 7 keeps headroom where the ring is slowest; its figures are in the README's results.
 
 ## Phase noise estimate
 
-ngspice has no periodic noise analysis, so `noise` makes an estimate from `.noise`. It trims VCTRL to 600 MHz, reads the slew of ring node A1 at mid-rail, then holds one copy of the delay cell at its switching point (each main inverter's input tied to its output, starving currents from a second bias copy at the same setting). `.noise` with a current source at the stage output gives the noise current into that node, and `.ac` gives the node capacitance. A stage delay of T/8 integrates that current onto the node, so one transition has a jitter variance of S_i (T/8) / (2 (C slew)^2). Eight transitions make a period, and L(fm) = f^3 sigma_T^2 / fm^2. S_i is taken at 1 MHz, so flicker noise at the offset is counted as if it were white. In the sign-off run of commit 52cabbf at tt this gives -81.6 dBc/Hz (S_i 152 pA^2/Hz at 1 MHz and 17.1 pA^2/Hz at 100 MHz, C 17.2 fF, slew 3.65 V/ns, VCTRL 0.464 V in band 1), which misses the stretch row of -95 dBc/Hz. With the 100 MHz density alone it would read about 9.5 dB lower. The kit's rppd makes thermal noise in `.noise` (a 7.8 kohm rppd gave 11.34 nV/sqrt(Hz) against 11.37 from 4kTR), so the bias copy's resistors are counted.
+ngspice has no periodic noise analysis, so `noise` makes an estimate from `.noise`. It trims VCTRL to 600 MHz, reads the slew of ring node A1 at mid-rail, then holds one copy of the delay cell at its switching point (each main inverter's input tied to its output, starving currents from a second bias copy at the same setting). `.noise` with a current source at the stage output gives the noise current into that node, and `.ac` gives the node capacitance. A stage delay of T/8 integrates that current onto the node, so one transition has a jitter variance of S_i (T/8) / (2 (C slew)^2). Eight transitions make a period, and L(fm) = f^3 sigma_T^2 / fm^2. S_i is taken at 1 MHz, so flicker noise at the offset is counted as if it were white. In the CI run of commit 3d3edba at tt, with the extracted core, this gives -84.3 dBc/Hz (S_i 210 pA^2/Hz at 1 MHz and 22.4 pA^2/Hz at 100 MHz, C 27.8 fF, slew 3.61 V/ns, VCTRL 0.437 V in band 1), which misses the stretch row of -95 dBc/Hz. With the 100 MHz density alone it would read about 9.7 dB lower. The held stage is the schematic delay cell, so C, read from `.ac` on that copy, leaves out the 12 fF or so of drawn wiring on a ring node, which makes the estimate about 3 dB pessimistic on that count. The kit's rppd makes thermal noise in `.noise` (a 7.8 kohm rppd gave 11.34 nV/sqrt(Hz) against 11.37 from 4kTR), so the bias copy's resistors are counted.
 
 ## The drawn core
 
@@ -62,25 +62,56 @@ We split the spacing spread by device group with `make mismatch-split`, which ru
 | bias and enable | 0.028 |
 | outside ip/ (loads, flip-flops) | 0.034 |
 
-The taps and the buffers carried most of it, and the duty sigma (0.826 % with all devices) came mostly from the buffers and the bias. The buffer is now three fast stages with every finger its own instance. On a scratch bench that replays recorded tap waveforms into one NAND and one buffer at tt, the NAND and buffer together went from 1.17 to 0.94 degree of spacing sigma and from 0.43 % to 0.31 % of duty sigma over 16 seeds. The split has not been run again on the present design. The row `spacing_mismatch` is still missed (figures in the README), and the 200-seed record of `make mismatch-record` has not been run on this design.
+The taps and the buffers carried most of it, and the duty sigma (0.826 % with all devices) came mostly from the buffers and the bias. The buffer is now three fast stages with every finger its own instance. On a scratch bench that replays recorded tap waveforms into one NAND and one buffer at tt, the NAND and buffer together went from 1.17 to 0.94 degree of spacing sigma and from 0.43 % to 0.31 % of duty sigma over 16 seeds. The split has not been run again on the present design. The 20 samples at tt of the sign-off run, with the extracted core, still miss both rows (figures in the README's results), with every output working in every sample. The nominal errors at tt, 0.95 degree and 1.25 %, already take a third of the spacing budget and most of the duty budget. Both rows stay in `signoff/pending`, and the 200-seed record of `make mismatch-record` has not been run on this design.
 
 ## Corner crossings
 
-`make crossings` runs `pulse930`, `pulse_top`, `start_discharged` and `tune` at the crossings of the specification's ranges (ff at 1.08 V and 85 C, ss with bcs passives at both supply ends, ff with wcs passives at both supply ends, and sf and fs at 1.2 V). It has not been run on the present design, so those corners are unchecked. The fast, hot, low-supply case runs in CI as the rows `function_fast_hot_low` and `duty_fast_hot_low` on fast_cold at 1.08 V and 85 C.
+`make crossings` runs `pulse930`, `pulse_top`, `start_discharged` and `tune` once at the crossings of the specification's ranges: ff at 1.08 V and 85 C (ff_hot_low), ss transistors with bcs resistors and capacitors at 1.08 V and 1.32 V and 85 C (ss_bcs_low, ss_bcs_high), ff transistors with wcs ones at both supply ends and -20 C (ff_wcs_low, ff_wcs_high), and sf and fs at 1.2 V and 27 C. The table below is its output for the design of commit 3d3edba (the run was of commit a00ba11, which changed only documents, with uncommitted edits of documents and of the start-up deck; the start-up runs used the committed deck), with the extracted core. A bold figure misses the row's limit; the script applies every row's limit at every crossing.
+
+| Row | Limit | ff_hot_low | ss_bcs_low | ss_bcs_high | ff_wcs_low | ff_wcs_high | sf_typ | fs_typ |
+|---|---|---|---|---|---|---|---|---|
+| coverage | ≥ 100 % | 100 | 100 | 100 | 100 | 100 | 100 | 100 |
+| function_tt | ≥ 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 |
+| function | ≥ 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 |
+| spacing | ≤ 3 deg | 0.8517 | 0.7911 | 0.8775 | 0.908 | 0.9136 | 0.9004 | 0.943 |
+| duty | ≤ 1.5 % | 1.325 | 0.8626 | 0.9041 | 1.382 | 1.351 | 1.044 | 1.398 |
+| high_level | ≥ 90 % | 99.59 | 102 | 99.58 | 99.65 | 99.93 | 99.66 | 99.55 |
+| supply_current | ≤ 4 mA | 3.396 | 3.183 | 3.905 | 3.346 | **4.137** (missed) | 3.624 | 3.646 |
+| startup_discharged | ≤ 20 ns | 3.323 | 4.712 | 3.785 | 3.829 | 3.136 | 3.949 | 3.673 |
+| top_function | ≥ 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 |
+| top_high_level | ≥ 90 % | 94.14 | **58.47** (missed) | **72.73** (missed) | 99.75 | 98.73 | 97.17 | **89.67** (missed) |
+| function_fast_hot_low | ≥ 8 | no value | no value | no value | no value | no value | no value | no value |
+| duty_fast_hot_low | ≤ 1.5 % | no value | no value | no value | no value | no value | no value | no value |
+| enable_delay | ≤ 1.5 ns | 0.003166 | 0.03969 | 0.01956 | 1.091 | 3.509e-05 | 0.01821 | 1.011 |
+| enable_delay_tt | ≤ 1.5 ns | 0.003166 | 0.03969 | 0.01956 | 1.091 | 3.509e-05 | 0.01821 | 1.011 |
+
+
+
+What the table shows:
+
+- Duty, spacing, function, high level at 930 MHz, start-up and coverage hold at every crossing. The worst duty error is 1.40 % at fs.
+- The top of the range misses `top_high_level` at ss with bcs passives (58.5 % at 1.08 V, 72.7 % at 1.32 V) and at fs (89.7 %), as it does at the locked slow corners. The row stands in `signoff/pending`.
+- The supply current at ff with wcs passives and 1.32 V is 4.14 mA; the specification states the supply current at 1.2 V and 27 C only, where it is 3.66 mA.
+- `function_fast_hot_low` and `duty_fast_hot_low` have no value here: they are defined on fast_cold alone.
+- The `enable_delay` figures of this table are the measure fault of `doc/failures.md` (first rise of RUN, coupled up at t = 0). A rerun of `start_discharged` at the crossings with the last-rise measure is given below.
+
+`start_discharged` run again at the seven crossings with the last-rise measure (`signoff sim` of the same configuration, design of commit 3d3edba) gives an enable delay of 1.00 ns (ff_hot_low), 1.23 ns (ss_bcs_low), 0.96 ns (ss_bcs_high), 1.09 ns (ff_wcs_low), 0.95 ns (ff_wcs_high), 1.03 ns (sf_typ) and 1.01 ns (fs_typ), all within 1.5 ns, and order within 3.1 to 4.7 ns.
 
 ## Run time
 
-We measured the whole CI on a clean clone of commit 52cabbf with an empty HOME, on this machine (8 logical CPUs, signoff running eight ngspice runs at a time). It took 36.8 minutes of wall time and 274 CPU-minutes (user time of all child processes, from the shell's `times`). The plan's budget is 165 CPU-minutes and 30 minutes on eight cores, so CI is over both, and `ci_time` stands in `signoff/pending`. The table gives each bench's time, taken as the sum over its runs of the time from writing the deck to the end of its log. Each run is one ngspice thread, but eight ran at once, so these times include contention for the shared CPUs and are longer than the same run alone (`tune` at tt took 7 minutes alone and up to 12 in CI).
+We measured the whole CI on a clean clone of commit 3d3edba with an empty HOME, on this machine (8 logical CPUs). `signoff/octophase.toml` ran eight ngspice runs at a time and `signoff/core.toml` two beside it. It took 58.3 minutes of wall time, against the aim of 30, so `ci_time` stands in `signoff/pending`. The table gives each bench's time, taken as the sum over its runs of the time from writing the deck to its last output file. Up to ten runs shared eight CPUs, so these times include contention and are longer than the same run alone. The planted faults and the layout checks are not in the table.
 
-| Bench | Runs | Sum of run times (min) | Longest run (min) |
-|---|---|---|---|
-| kvco | 32 (8 bands x 4 corners) | 99.7 | 5.6 |
-| pulse930 | 24 (4 corners, 20 mismatch samples) | 98.1 | 5.4 |
-| tune | 4 | 39.1 | 12.0 |
-| start_forced | 4 | 18.3 | 4.7 |
-| start_discharged | 4 | 13.0 | 3.4 |
-| noise | 1 | 4.4 | 4.4 |
-| ring_fullon | 2 | 1.4 | 0.7 |
-| all | 71 | 274.0 | |
+| Configuration | Bench | Runs | Sum of run times (min) | Longest run (min) |
+|---|---|---|---|---|
+| octophase | kvco | 32 (8 bands x 4 corners) | 149.7 | 8.5 |
+| octophase | pulse930 | 25 (4 corners, 20 mismatch samples, the fast, hot, low-supply point) | 144.5 | 8.7 |
+| octophase | tune | 4 | 60.7 | 17.4 |
+| octophase | start_forced | 4 | 22.4 | 5.8 |
+| octophase | start_discharged | 4 | 15.6 | 4.1 |
+| octophase | pulse_top | 4 | 4.9 | 1.3 |
+| octophase | noise | 1 | 4.4 | 4.4 |
+| octophase | ring_fullon | 2 | 2.1 | 1.1 |
+| core | pulse930 | 4 | 28.2 | 9.8 |
+| all | | 80 | 432.6 | |
 
-The first full run, on commit 04d08a0, took 40.2 minutes and failed: at slow_cold the 32 ns record of `start_forced` held 23 ordered edges after order began, one short of the 24 that decide it. The start-up records are now 40 ns long.
+kvco and the pulse930 runs take two thirds. The earlier run of commit 52cabbf, on the schematic, took 36.8 minutes and 274 CPU-minutes; the first full run, on commit 04d08a0, failed because the 32 ns record of `start_forced` at slow_cold held 23 ordered edges after order began, one short of the 24 that decide it, and the start-up records are now 40 ns long.
