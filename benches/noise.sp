@@ -27,7 +27,11 @@ Rbias_copy ibias_copy 0 1meg
 Xstage vdd 0 op on op on tap_p tap_n vbp_copy vbn_copy vdd 0 delay_cell
 Inode 0 op dc 0 ac 1
 
-.tran 3p 16n 0 3p
+* probe run, frequency only; the trim's probes follow one another in it, and
+* the stop time only bounds them
+.param t_probes = 200n
+.csparam run_stop = {t_probes}
+.tran 3p {t_probes} 0 3p
 
 .control
 option numdgt=9
@@ -49,7 +53,7 @@ echo "f_trim_mhz = $&f"
 
 * slew of ring node A1 through VDD/2, rising
 let slope = deriv(v(xdut.xpath.xcore.a1))
-meas tran t_cross when v(xdut.xpath.xcore.a1)=$&half rise=2 from=$&settled
+meas tran t_cross when v(xdut.xpath.xcore.a1)=$&half rise=2 from=$&t_from
 meas tran slew find slope at=$&t_cross
 let slew_node = slew
 destroy all

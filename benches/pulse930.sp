@@ -16,8 +16,11 @@ Vband2 band2_src 0 {bit2*vdd}
 Vctrl ctrl_src 0 {vc}
 .include drive.spice
 
-* probe run, frequency only
-.tran 3p 16n 0 3p
+* probe run, frequency only; the trim's probes follow one another in it, and
+* the stop time only bounds them
+.param t_probes = 200n
+.csparam run_stop = {t_probes}
+.tran 3p {t_probes} 0 3p
 
 .control
 set wr_singlescale
@@ -41,7 +44,8 @@ echo "vctrl_v = $&vc"
 echo "trim_runs = $&runs"
 echo "f_trim_mhz = $&f"
 
-* measured run, 2 ps steps, recorded after start-up
+* measured run from a fresh start at the setting found, 2 ps steps,
+* recorded after start-up
 let stop = settled + 7/f
 tran 2p $&stop $&settled 2p
 let from = stop - 4/f

@@ -51,7 +51,12 @@ def settings(t, control, band_bits, vdd):
 
 
 def frequency(rising, start, end):
-    """Frequency over the whole periods that fit between start + 2 ns and end."""
+    """Frequency over the last three whole periods between start + 2 ns and end.
+
+    Returns it with the number of whole periods in that span. The last ones
+    are read because the bias is still settling in the first ones after a
+    step (benches/steps.spice holds each setting until its last three agree).
+    """
     inside = rising[(rising >= start + SETTLE) & (rising <= end)]
     periods = len(inside) - 1
     if periods < PERIODS_NEEDED:
@@ -59,7 +64,8 @@ def frequency(rising, start, end):
             f"setting from {start * 1e9:.2f} to {end * 1e9:.2f} ns holds {max(periods, 0)} "
             f"settled periods, {PERIODS_NEEDED} needed"
         )
-    return periods / (inside[-1] - inside[0]), periods
+    last = inside[-(PERIODS_NEEDED + 1):]
+    return PERIODS_NEEDED / (last[-1] - last[0]), periods
 
 
 def step_frequencies(t, output, control, band_bits, vdd):

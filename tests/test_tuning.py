@@ -45,6 +45,15 @@ def test_frequency_ignores_the_first_two_ns():
     assert periods == 3
 
 
+def test_frequency_from_the_last_three_periods():
+    # A ring still speeding up after a step: the settled tail counts
+    periods = [2.4e-9, 2.1e-9, 2.02e-9, 2e-9, 2e-9, 2e-9]
+    rising = 2.5e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    hertz, count = tuning.frequency(rising, 0.0, 20e-9)
+    assert hertz == pytest.approx(500e6, rel=1e-9)
+    assert count == 6
+
+
 def test_frequency_needs_three_periods():
     with pytest.raises(tuning.MeasureError, match="2 settled periods, 3 needed"):
         tuning.frequency(2.5e-9 + 2e-9 * np.arange(3), 0.0, 10e-9)

@@ -18,7 +18,7 @@ Corners are those of the locked limits: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 
 | pulse_top | band 7 at VCTRL = VDD - 0.2 V, the top of the tuning range, recorded after start-up | `f_top_mhz`, `outputs_ok`, `high_pct`, `spacing_err_deg`, `duty_err_pct` | 2 ps |
 | rules (core) | our KLayout script on the drawn GDS, for the cell that the extracted netlist names | `tie_distance_um`, `wide_spacing_violations` | |
 
-A frequency is read from whole periods of CK after 2 ns of settling in each setting, and a setting that holds fewer than three such periods is an error. Each setting of `tune` and `kvco` lasts 2 ns plus three periods of the lowest frequency we expect there at the slow corners, less 15 %. Frequency is read at CK, a tap of ring node A1, because the pulse outputs are not meant to work far above 960 MHz and the upper bands reach 2 GHz at tt.
+A frequency is read from the last three whole periods of CK in each setting, all of them at least 2 ns after the setting began, and a setting that holds fewer than three such periods is an error. `tune` and `kvco` step their settings in one transient that pauses at each CK edge (`benches/steps.spice`): a setting is held until three periods that begin 2.5 ns after it differ by at most 0.2 % from first to last, or until 16 edges have come, and the next setting is applied where the run stands. The bias does not settle to 1 % in the 2 ns of the plan: in a `kvco` run at tt (band 5, extracted core) a period read 3 ns after a VCTRL step of 0.2 V was still 3.5 % slow, one read 5 ns after it 0.2 %. The trim of `pulse930` and `noise` reads its probes the same way in one transient, each probe's setting applied where the last one ended, and then starts the recorded run afresh at the setting found. Frequency is read at CK, a tap of ring node A1, because the pulse outputs are not meant to work far above 960 MHz and the upper bands reach 2 GHz at tt.
 
 Spacing, duty and order come from the 50 % crossings of the loaded outputs, computed by `meas/edges.py`. The high level is the median of each pulse over the middle half of its width, as a share of the supply, and the lowest over the outputs. A maximum would read the kick that the last stage couples through its gate-drain capacitance when the pulse ends, so a pulse with an 80 % plateau and a 10 % kick reads 80 and fails. `spacing_sigma_deg` is the standard deviation of the eight spacings about 45 degrees. Band edges, coverage and monotonicity come from `meas/tuning.py`. Both have pytest tests on synthetic cases in `tests/cases/` (a known skew on one pair, unequal skews in both orders, a factor of 2, a swapped edge, and missing, truncated or non-numeric input).
 
