@@ -185,7 +185,10 @@ corner named.
      - CI took 36.8 to 44.5 minutes on eight cores, against an aim of 30.
      - medium
      - The two configurations run side by side, the short core configuration
-       on two workers and the full one on every core. The time with the
+       on two workers and the full one on every core. ``tune``, ``kvco`` and
+       the trim probes run their settings in one paused transient, each held
+       until its bias has settled and three periods agree, instead of a
+       fixed schedule sized for the slowest corner. The time with the
        extracted core is in ``doc/verification.md`` and, while over 30
        minutes, in ``signoff/pending``.
      - ``.ci/run``
