@@ -37,6 +37,7 @@ let step_edge = -1
 let edge_from = 0
 let new_edge = 1
 let held = 0
+let at_end = 0
 let bits = 0
 let bit = 0
 stop when time > $&t_look
@@ -79,6 +80,20 @@ while done = 0
       if abs(f - target) < tolerance*target
         let done = 1
       else
+        * At an end of the control range with the target beyond it: the
+        * clip makes the top of a band flat, so the target lies in the
+        * next band whatever the secant says.
+        let at_end = 0
+        if vc >= supply - 0.2
+          if f < target
+            let at_end = 1
+          end
+        end
+        if vc <= 0.2
+          if f > target
+            let at_end = 1
+          end
+        end
         if runs = secant_start
           let v_next = vc + (target - f)*supply/(0.8*f)
           * The guessed slope overshoots where the NMOS leg turns off, and a
@@ -87,11 +102,18 @@ while done = 0
             let v_next = vc - 0.15
           end
         else
-          if f = f_prev
-            let v_next = -1
-          else
-            let v_next = vc + (target - f)*(vc - v_prev)/(f - f_prev)
+          * Two probes at one setting: the clamp below held VCTRL at an
+          * end of the range. Their readings differ by a few tenths of a
+          * percent with the run's history, so the setting is compared.
+          let v_next = -1
+          if abs(vc - v_prev) > 0
+            if abs(f - f_prev) > 0
+              let v_next = vc + (target - f)*(vc - v_prev)/(f - f_prev)
+            end
           end
+        end
+        if at_end = 1
+          let v_next = -1
         end
         let v_prev = vc
         let f_prev = f
@@ -103,8 +125,8 @@ while done = 0
           let vc = supply - 0.2
         end
 
-        * The same end of the control range twice: the target lies in the
-        * next band, and the secant starts over there.
+        * The target lies in the next band, and the secant starts over
+        * there.
         if v_next < 0
           if f < target
             let code = code + 1
