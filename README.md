@@ -25,7 +25,7 @@ The whole block is hand-written SPICE on the kit's sg13_lv devices and rppd resi
 
 ## Results
 
-Every figure below comes from the CI run of commit 3d3edba on a clean clone: one `signoff run` of each configuration, each column at its corner. In both configurations the core (ring, starving devices, taps and pulse gates) is the netlist that Magic extracts from `layout/core.tcl`'s layout, capacitance only, and bias, enable, buffers and the flip-flop loads are schematic with estimated wiring. signoff calls such a row "schematic" because not every block is extracted, and "layout" in the core configuration, where every block is. The cells of `monotonic` hold all eight bands, and those of `spacing_mismatch`, `duty_mismatch` and `function_mismatch` the 20 fixed-seed samples at tt. `function_fast_hot_low` and `duty_fast_hot_low` run on fast_cold at 1.08 V and 85 C. Rows with no value have no bench yet and stand in `signoff/pending`, as do `spacing_mismatch` (4 of the 20 samples over 3 degrees), `duty_mismatch` (16 of 20 over 1.5 %) and `top_high_level`. The verdicts were SIGNOFF OPEN for `octophase.toml` and SIGNOFF PASS for `core.toml`. The tables are printed by `meas/results_table.py` from each run's `values.csv`.
+Every figure below comes from the CI run of commit 0d56472 on a clean clone: one `signoff run` of each configuration, each column at its corner. In both configurations the core (ring, starving devices, taps and pulse gates) is the netlist that Magic extracts from `layout/core.tcl`'s layout, capacitance only, and bias, enable, buffers and the flip-flop loads are schematic with estimated wiring. signoff calls such a row "schematic" because not every block is extracted, and "layout" in the core configuration, where every block is. The cells of `monotonic` hold all eight bands, and those of `spacing_mismatch`, `duty_mismatch` and `function_mismatch` the 20 fixed-seed samples at tt. `function_fast_hot_low` and `duty_fast_hot_low` run on fast_cold at 1.08 V and 85 C. Rows with no value have no bench yet and stand in `signoff/pending`, as do `spacing_mismatch` (4 of the 20 samples over 3 degrees), `duty_mismatch` (16 of 20 over 1.5 %) and `top_high_level`. The verdicts were SIGNOFF OPEN for `octophase.toml` and SIGNOFF PASS for `core.toml`. The tables are printed by `meas/results_table.py` from each run's `values.csv`.
 
 `signoff/octophase.toml`, every row:
 
@@ -35,11 +35,11 @@ Every figure below comes from the CI run of commit 3d3edba on a clean clone: one
 | monotonic | ≥ 1 | 1 | 1 | 1 | 1 | schematic |
 | function_tt | ≥ 8 | 8 |  |  |  | schematic |
 | function | ≥ 8 | 8 | 8 | 8 | 8 | schematic |
-| spacing | ≤ 3 deg | 0.9458 | 0.9932 | 1.075 | 1.047 | schematic |
-| spacing_mismatch | ≤ 3 deg | 1.617 to 3.815 |  |  |  | schematic |
-| duty | ≤ 1.5 % | 1.245 | 1.148 | 1.151 | 1.201 | schematic |
-| high_level | ≥ 90 % |  | 100.9 | 102.5 |  | schematic |
-| supply_current | ≤ 4 mA | 3.661 |  |  |  | schematic |
+| spacing | ≤ 3 deg | 0.9579 | 0.9665 | 1.074 | 0.9921 | schematic |
+| spacing_mismatch | ≤ 3 deg | 1.613 to 3.8 |  |  |  | schematic |
+| duty | ≤ 1.5 % | 1.249 | 0.9638 | 1.142 | 1.191 | schematic |
+| high_level | ≥ 90 % |  | 101.4 | 102.5 |  | schematic |
+| supply_current | ≤ 4 mA | 3.636 |  |  |  | schematic |
 | startup_discharged | ≤ 20 ns | 3.807 | 4.817 | 5.344 | 3.083 | schematic |
 | startup_forced | ≤ 20 ns | 4.425 | 5.394 | 6.016 | 3.701 | schematic |
 | model_frequency | ≤ 3 % |  |  |  |  | no value |
@@ -48,27 +48,27 @@ Every figure below comes from the CI run of commit 3d3edba on a clean clone: one
 | logic_routed | ≤ 0 |  |  |  |  | no value |
 | logic_slack_slow | ≥ 0 ns |  |  |  |  | no value |
 | logic_slack_fast | ≥ 0 ns |  |  |  |  | no value |
-| phase_noise | ≤ -95 dBc/Hz (stretch) | -84.26 |  |  |  | schematic |
+| phase_noise | ≤ -95 dBc/Hz (stretch) | -84.2 |  |  |  | schematic |
 | hd3_rejection | ≥ 35 dB (stretch) |  |  |  |  | no value |
 | fullon_frequency | ≥ 1300 MHz |  | 1391 | 1434 |  | schematic |
-| duty_mismatch | ≤ 1.5 % | 1.004 to 2.223 |  |  |  | schematic |
+| duty_mismatch | ≤ 1.5 % | 1.002 to 2.229 |  |  |  | schematic |
 | function_mismatch | ≥ 8 | 8 |  |  |  | schematic |
 | top_function | ≥ 8 | 8 | 8 | 8 | 8 | schematic |
 | top_high_level | ≥ 90 % | 95.24 | 57 | 66.38 | 98.91 | schematic |
 | function_fast_hot_low | ≥ 8 |  |  |  | 8 | schematic |
-| duty_fast_hot_low | ≤ 1.5 % |  |  |  | 1.325 | schematic |
-| enable_delay | ≤ 1.5 ns | 1.021 | 1.369 | 1.406 | 0.002103 | schematic |
+| duty_fast_hot_low | ≤ 1.5 % |  |  |  | 1.335 | schematic |
+| enable_delay | ≤ 1.5 ns | 1.021 | 1.369 | 1.406 | 0.8327 | schematic |
 | enable_delay_tt | ≤ 1.5 ns | 1.021 |  |  |  | schematic |
 
 `signoff/core.toml`, the drawn core (DRC clean, LVS matched):
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Netlist |
 |---|---|---|---|---|---|---|
-| core_spacing | ≤ 3 deg | 0.9459 | 0.9919 | 1.074 | 1.047 | layout |
+| core_spacing | ≤ 3 deg | 0.958 | 0.9652 | 1.072 | 0.9921 | layout |
 | latchup_tie | ≤ 20 um | 8.71 | 8.71 | 8.71 | 8.71 | layout |
 | wide_spacing | ≤ 0 | 0 | 0 | 0 | 0 | layout |
 
-At 930 MHz the trim picked band 1 at 0.917 V (tt), band 6 at 0.547 V (slow_hot), band 7 at 0.573 V (slow_cold) and band 0 at 1.020 V (fast_cold). Supply current at 930 MHz is 3.66 mA at tt (3.2 mA at the slow corners and 4.08 mA at fast_cold, where the specification sets no limit). The tuning range runs from 154 MHz (band 0 at 0.2 V, slow_cold) up. The top of the range, band 7 at VCTRL = VDD - 0.2 V, runs at 1076 MHz at slow_hot, 1056 MHz at slow_cold, 1654 MHz at tt and 2397 MHz at fast_cold, all eight outputs pulsing in order; at the slow corners the pulses there hold only 57 to 66 % of the supply. The `enable_delay` figure of 0.0021 ns at fast_cold in this run is a measure fault: the supply step at t = 0 couples RUN up to half the supply, and the bench took that as RUN's rise. The bench now takes RUN's last rise (about 0.8 ns at fast_cold in a scratch rerun of that deck). Phase noise is an estimate from `.noise`, explained in `doc/verification.md`.
+At 930 MHz the trim picked band 1 at 0.906 V (tt), band 6 at 0.532 V (slow_hot), band 7 at 0.573 V (slow_cold) and band 0 at 1.073 V (fast_cold). Supply current at 930 MHz is 3.64 mA at tt (3.19 and 3.20 mA at the slow corners and 4.16 mA at fast_cold, where the specification sets no limit). The tuning range runs from 154 MHz (band 0 at 0.2 V, slow_cold) up. The top of the range, band 7 at VCTRL = VDD - 0.2 V, runs at 1076 MHz at slow_hot, 1056 MHz at slow_cold, 1654 MHz at tt and 2397 MHz at fast_cold, all eight outputs pulsing in order; at the slow corners the pulses there hold only 57 to 66 % of the supply. Phase noise is an estimate from `.noise`, explained in `doc/verification.md`.
 
 ![The eight loaded pulses at 930 MHz, tt, extracted core (CI run of 3d3edba)](doc/pulses_tt.png)
 

@@ -36,7 +36,7 @@ Spacing, duty and order come from the 50 % crossings of the loaded outputs, comp
 
 ## Phase noise estimate
 
-ngspice has no periodic noise analysis, so `noise` makes an estimate from `.noise`. It trims VCTRL to 600 MHz, reads the slew of ring node A1 at mid-rail, then holds one copy of the delay cell at its switching point (each main inverter's input tied to its output, starving currents from a second bias copy at the same setting). `.noise` with a current source at the stage output gives the noise current into that node, and `.ac` gives the node capacitance. A stage delay of T/8 integrates that current onto the node, so one transition has a jitter variance of S_i (T/8) / (2 (C slew)^2). Eight transitions make a period, and L(fm) = f^3 sigma_T^2 / fm^2. S_i is taken at 1 MHz, so flicker noise at the offset is counted as if it were white. In the CI run of commit 3d3edba at tt, with the extracted core, this gives -84.3 dBc/Hz (S_i 210 pA^2/Hz at 1 MHz and 22.4 pA^2/Hz at 100 MHz, C 27.8 fF, slew 3.61 V/ns, VCTRL 0.437 V in band 1), which misses the stretch row of -95 dBc/Hz. With the 100 MHz density alone it would read about 9.7 dB lower. The held stage is the schematic delay cell, so C, read from `.ac` on that copy, leaves out the 12 fF or so of drawn wiring on a ring node, which makes the estimate about 3 dB pessimistic on that count. The kit's rppd makes thermal noise in `.noise` (a 7.8 kohm rppd gave 11.34 nV/sqrt(Hz) against 11.37 from 4kTR), so the bias copy's resistors are counted.
+ngspice has no periodic noise analysis, so `noise` makes an estimate from `.noise`. It trims VCTRL to 600 MHz, reads the slew of ring node A1 at mid-rail, then holds one copy of the delay cell at its switching point (each main inverter's input tied to its output, starving currents from a second bias copy at the same setting). `.noise` with a current source at the stage output gives the noise current into that node, and `.ac` gives the node capacitance. A stage delay of T/8 integrates that current onto the node, so one transition has a jitter variance of S_i (T/8) / (2 (C slew)^2). Eight transitions make a period, and L(fm) = f^3 sigma_T^2 / fm^2. S_i is taken at 1 MHz, so flicker noise at the offset is counted as if it were white. In the CI run of commit 0d56472 at tt, with the extracted core, this gives -84.2 dBc/Hz (S_i 209 pA^2/Hz at 1 MHz and 22.3 pA^2/Hz at 100 MHz, C 27.9 fF, slew 3.57 V/ns, VCTRL 0.434 V in band 1), which misses the stretch row of -95 dBc/Hz. With the 100 MHz density alone it would read about 9.7 dB lower. The held stage is the schematic delay cell, so C, read from `.ac` on that copy, leaves out the 12 fF or so of drawn wiring on a ring node, which makes the estimate about 3 dB pessimistic on that count. The kit's rppd makes thermal noise in `.noise` (a 7.8 kohm rppd gave 11.34 nV/sqrt(Hz) against 11.37 from 4kTR), so the bias copy's resistors are counted.
 
 ## The drawn core
 
@@ -99,19 +99,19 @@ What the table shows:
 
 ## Run time
 
-We measured the whole CI on a clean clone of commit 3d3edba with an empty HOME, on this machine (8 logical CPUs). `signoff/octophase.toml` ran eight ngspice runs at a time and `signoff/core.toml` two beside it. It took 58.3 minutes of wall time, against the aim of 30, so `ci_time` stands in `signoff/pending`. The table gives each bench's time, taken as the sum over its runs of the time from writing the deck to its last output file. Up to ten runs shared eight CPUs, so these times include contention and are longer than the same run alone. The planted faults and the layout checks are not in the table.
+We measured the whole CI on a clean clone of commit 0d56472 with an empty HOME, on this machine (8 CPUs). `signoff/octophase.toml` ran eight ngspice runs at a time and `signoff/core.toml` two beside it. It took 52.0 minutes of wall time, against the aim of 30, so `ci_time` stands in `signoff/pending`. The table gives each bench's time, taken as the sum over its runs of the time from writing the deck to its last output file. Up to ten runs shared eight CPUs, so these times include contention and are longer than the same run alone. The planted faults and the layout checks are not in the table. The run before it, of commit 3d3edba with fixed schedules in `tune` and `kvco` and a fresh run for every trim probe, took 58.3 minutes and 433 CPU-minutes by the same count.
 
-| Configuration | Bench | Runs | Sum of run times (min) | Longest run (min) |
-|---|---|---|---|---|
-| octophase | kvco | 32 (8 bands x 4 corners) | 149.7 | 8.5 |
-| octophase | pulse930 | 25 (4 corners, 20 mismatch samples, the fast, hot, low-supply point) | 144.5 | 8.7 |
-| octophase | tune | 4 | 60.7 | 17.4 |
-| octophase | start_forced | 4 | 22.4 | 5.8 |
-| octophase | start_discharged | 4 | 15.6 | 4.1 |
-| octophase | pulse_top | 4 | 4.9 | 1.3 |
-| octophase | noise | 1 | 4.4 | 4.4 |
-| octophase | ring_fullon | 2 | 2.1 | 1.1 |
-| core | pulse930 | 4 | 28.2 | 9.8 |
-| all | | 80 | 432.6 | |
+| Configuration | Bench | Runs | Sum of run times (min) | Longest run (min) | Commit 3d3edba (min) |
+|---|---|---|---|---|---|
+| octophase | kvco | 32 (8 bands x 4 corners) | 125.5 | 7.0 | 149.7 |
+| octophase | pulse930 | 25 (4 corners, 20 mismatch samples, the fast, hot, low-supply point) | 101.9 | 5.4 | 144.5 |
+| octophase | tune | 4 | 63.3 | 19.4 | 60.7 |
+| octophase | start_forced | 4 | 30.5 | 8.3 | 22.4 |
+| octophase | start_discharged | 4 | 19.6 | 5.6 | 15.6 |
+| octophase | pulse_top | 4 | 6.1 | 1.6 | 4.9 |
+| octophase | noise | 1 | 3.4 | 3.4 | 4.4 |
+| octophase | ring_fullon | 2 | 2.6 | 1.3 | 2.1 |
+| core | pulse930 | 4 | 21.5 | 6.0 | 28.2 |
+| all | | 80 | 374.4 | | 432.6 |
 
-kvco and the pulse930 runs take two thirds. The earlier run of commit 52cabbf, on the schematic, took 36.8 minutes and 274 CPU-minutes; the first full run, on commit 04d08a0, failed because the 32 ns record of `start_forced` at slow_cold held 23 ordered edges after order began, one short of the 24 that decide it, and the start-up records are now 40 ns long.
+Holding each setting only until it settles saved most in `kvco` and the trim, where tt and fast_cold run well above the slowest corner's frequencies. It saved nothing in `tune`: at slow_cold its settings wait for the bias to settle after each band step (264 ns simulated there, against 218 ns for the fixed schedule that did not wait). The start-up decks are the same in both runs, so their times differ only by what ran beside them. kvco and the pulse930 runs still take well over half. The earlier run of commit 52cabbf, on the schematic, took 36.8 minutes and 274 CPU-minutes; the first full run, on commit 04d08a0, failed because the 32 ns record of `start_forced` at slow_cold held 23 ordered edges after order began, one short of the 24 that decide it, and the start-up records are now 40 ns long. The run of commit a1db012 failed in two trim searches (`doc/failures.md`).
