@@ -62,7 +62,17 @@ We split the spacing spread by device group with `make mismatch-split`, which ru
 | bias and enable | 0.028 |
 | outside ip/ (loads, flip-flops) | 0.034 |
 
-The taps and the buffers carried most of it, and the duty sigma (0.826 % with all devices) came mostly from the buffers and the bias. The buffer is now three fast stages with every finger its own instance. On a scratch bench that replays recorded tap waveforms into one NAND and one buffer at tt, the NAND and buffer together went from 1.17 to 0.94 degree of spacing sigma and from 0.43 % to 0.31 % of duty sigma over 16 seeds. The split has not been run again on the present design. The 20 samples at tt of the sign-off run, with the extracted core, still miss both rows (figures in the README's results), with every output working in every sample. The nominal errors at tt, 0.95 degree and 1.25 %, already take a third of the spacing budget and most of the duty budget. Both rows stay in `signoff/pending`, and the 200-seed record of `make mismatch-record` has not been run on this design.
+The taps and the buffers carried most of it, and the duty sigma (0.826 % with all devices) came mostly from the buffers and the bias. The buffer is now three fast stages with every finger its own instance. On a scratch bench that replays recorded tap waveforms into one NAND and one buffer at tt, the NAND and buffer together went from 1.17 to 0.94 degree of spacing sigma and from 0.43 % to 0.31 % of duty sigma over 16 seeds. The split has not been run again on the present design. The 20 samples at tt of the sign-off run, with the extracted core, still miss both rows (figures in the README's results), with every output working in every sample. The nominal errors at tt, 0.95 degree and 1.25 %, already take a third of the spacing budget and most of the duty budget. Both rows stay in `signoff/pending`.
+
+`make mismatch-record` was run on commit 0e9390c (pulse930 at tt, extracted core) and stopped after 151 of its 200 samples, for lack of time, so the record itself is not done. The finished samples (seeds 1 to 151), summarised by the record's own code (`verify/mismatch_record.py`), give:
+
+| Figure | Measured samples | Mean | Sigma | Worst | Limit | Samples over the limit |
+|---|---|---|---|---|---|---|
+| adjacent spacing error (deg) | 151 | -0.000 | 1.407 | 4.942 | 3 | 37 |
+| duty error (%) | 151 | 1.047 | 0.498 | 2.594 | 1.5 | 104 |
+| outputs_ok below 8 | 0 | | | | | 0 |
+
+Mean and sigma are over every output of every sample, each error the mean over the measured periods, so they hold the systematic errors between outputs as well as the draws. Worst and the counts are the bench's figures, the worst of any period. Against the aims of 0.8 degree of spacing sigma and 0.4 % of duty sigma, the design gives 1.407 degree and 0.498 %.
 
 ## Corner crossings
 
