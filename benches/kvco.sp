@@ -31,12 +31,12 @@ Vctrl ctrl_src 0 {vlow}
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vdd) v(xdut.xpath.ck) v(vctrl) v(band0) v(band1) v(band2)
+save v(vdd) v(xdut.ck) v(vctrl) v(band0) v(band1) v(band2)
 * VCTRL from 0.2 V to VDD - 0.2 V in four equal steps
 set bench_name = kvco
 let step_vc = 0.2 + (vdd_c - 0.4)*vector(5)/4
 let step_code = band_c + 0*vector(5)
 .include steps.spice
-wrdata kvco.txt v(xdut.xpath.ck) v(vctrl) v(band0) v(band1) v(band2)
+wrdata kvco.txt v(xdut.ck) v(vctrl) v(band0) v(band1) v(band2)
 .endc
 .end

@@ -35,7 +35,7 @@ Inode 0 op dc 0 ac 1
 
 .control
 option numdgt=9
-save v(vdd) v(xdut.xpath.ck) v(xdut.xpath.xcore.a1) v(op)
+save v(vdd) v(xdut.ck) v(xdut.xpath.xcore.a1) v(op)
 let target = 600e6
 let tolerance = 0.005
 let settled = 6n

@@ -26,7 +26,7 @@ Vctrl ctrl_src 0 {vc}
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vdd) v(xdut.xpath.ck) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) i(vdd) i(vbias_meter)
+save v(vdd) v(xdut.ck) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) i(vdd) i(vbias_meter)
 + v(xdut.xpath.xcore.a1) v(xdut.xpath.xcore.b1) v(xdut.xpath.xcore.a2) v(xdut.xpath.xcore.b2)
 + v(xdut.xpath.xcore.a3) v(xdut.xpath.xcore.b3) v(xdut.xpath.xcore.a4) v(xdut.xpath.xcore.b4)
 let target = 930e6

@@ -15,13 +15,13 @@ Vctrl ctrl_src 0 {vdd - 0.2}
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vdd) v(xdut.xpath.ck) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)
+save v(vdd) v(xdut.ck) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)
 run
 let half = v(vdd)[0]/2
 let t_first = -1
 let t_last = -1
-meas tran t_first when v(xdut.xpath.ck)=$&half rise=2
-meas tran t_last when v(xdut.xpath.ck)=$&half rise=6
+meas tran t_first when v(xdut.ck)=$&half rise=2
+meas tran t_last when v(xdut.ck)=$&half rise=6
 if t_last < 0
   echo "pulse_top: CK gives no five periods in the record, no figures printed"
   quit 1

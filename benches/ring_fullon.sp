@@ -4,7 +4,8 @@
 
 * Headers and footers see the rails, which bounds the top of every band.
 VDD vdd 0 {vdd}
-Xpath vdd 0 0 vdd vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 lo_path
+Xpath vdd 0 0 vdd vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 ck late lo_path
+Xmonitor vdd 0 ck late monitor_load
 Xload 0 p0 p1 p2 p3 p4 p5 p6 p7 mixer_loads
 
 * start from the preset state
@@ -13,13 +14,13 @@ Xload 0 p0 p1 p2 p3 p4 p5 p6 p7 mixer_loads
 .tran 1p 10n 0 1p uic
 
 .control
-save v(vdd) v(xpath.ck)
+save v(vdd) v(ck)
 run
 let half = v(vdd)[0]/2
 let t_first = -1
 let t_last = -1
-meas tran t_first when v(xpath.ck)=$&half rise=4
-meas tran t_last when v(xpath.ck)=$&half rise=12
+meas tran t_first when v(ck)=$&half rise=4
+meas tran t_last when v(ck)=$&half rise=12
 if t_last < 0
   echo "ring_fullon: CK gives no 12 periods, no figure printed"
   quit 1

@@ -13,7 +13,7 @@ while new_edge = 1
     let edge_from = e_4 + 1p
   end
   let step_edge = -1
-  meas tran step_edge when v(xdut.xpath.ck)=$&half rise=1 from=$&edge_from
+  meas tran step_edge when v(xdut.ck)=$&half rise=1 from=$&edge_from
   if step_edge > 0
     let e_1 = e_2
     let e_2 = e_3

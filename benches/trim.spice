@@ -1,7 +1,7 @@
 * trim: secant on VCTRL to the frequency target, control lines for a .control block
 * Expects target, tolerance, settled, bench_name, pick_band and code set, the
 * deck's parameters code and vc, its sources Vctrl and Vband0 to Vband2,
-* run_stop, and v(vdd) and v(xdut.xpath.ck) saved. With pick_band = 1 the
+* run_stop, and v(vdd) and v(xdut.ck) saved. With pick_band = 1 the
 * first two probes, at mid control in bands 3 and 6, pick the band before
 * the secant starts.
 *

@@ -25,12 +25,12 @@ Vctrl ctrl_src 0 0.2
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vdd) v(xdut.xpath.ck) v(vctrl) v(band0) v(band1) v(band2)
+save v(vdd) v(xdut.ck) v(vctrl) v(band0) v(band1) v(band2)
 * band b at its low control end (setting 2b) and its high end (setting 2b + 1)
 set bench_name = tune
 let step_code = floor(vector(16)/2)
 let step_vc = 0.2 + (vdd_c - 0.4)*(vector(16) - 2*step_code)
 .include steps.spice
-wrdata tune.txt v(xdut.xpath.ck) v(vctrl) v(band0) v(band1) v(band2)
+wrdata tune.txt v(xdut.ck) v(vctrl) v(band0) v(band1) v(band2)
 .endc
 .end
