@@ -27,6 +27,21 @@ Rbias_copy ibias_copy 0 1meg
 Xstage vdd 0 op on op on tap_p tap_n vbp_copy vbn_copy vdd 0 delay_cell
 Inode 0 op dc 0 ac 1
 
+* one main footer and one main header on the copy's bias lines
+* Their drains sit at half the supply behind current meters, and a unit
+* transresistance turns each meter's current into a voltage for .noise, so
+* the common noise of the bias chain shows as current noise of one stage.
+Xprobe_n probe_nd vbn_copy 0 0 sg13_lv_nmos w=30u l=0.4u ng=5 as=6.6p ad=6.6p ps=38.2u pd=38.2u
+Xprobe_p probe_pd vbp_copy vdd vdd sg13_lv_pmos w=30u l=0.2u ng=5 as=6.6p ad=6.6p ps=38.2u pd=38.2u
+Vprobe_n probe_nm probe_nd 0
+Vprobe_p probe_pd probe_pm 0
+Vprobe_nmid probe_nm 0 {vdd/2}
+Vprobe_pmid probe_pm 0 {vdd/2}
+Hprobe_n probe_n_out 0 Vprobe_n 1
+Hprobe_p probe_p_out 0 Vprobe_p 1
+Rprobe_n probe_n_out 0 1meg
+Rprobe_p probe_p_out 0 1meg
+
 * probe run, frequency only; the trim's probes follow one another in it, and
 * the stop time only bounds them
 .param t_probes = 200n
@@ -42,6 +57,10 @@ let settled = 6n
 
 let slew_node = 0
 let s_1mhz = 0
+let s_n_1mhz = 0
+let s_p_1mhz = 0
+let i_n = 0
+let i_p = 0
 let s_100mhz = 0
 let c_node = 0
 set bench_name = noise
@@ -74,19 +93,44 @@ let c_node = imag(1/v(op))/(2*pi*1e9)
 let c_node_ff = c_node*1e15
 echo "c_node_ff = $&c_node_ff"
 
+* the bias chain's current noise at the probes, relative to their currents
+op
+let i_n = i(vprobe_n)
+let i_p = i(vprobe_p)
+noise v(probe_n_out) inode dec 20 100k 10g
+setplot noise3
+let s_n_1mhz = onoise_spectrum[20]^2
+noise v(probe_p_out) inode dec 20 100k 10g
+setplot noise5
+let s_p_1mhz = onoise_spectrum[20]^2
+let frac_n_1mhz = s_n_1mhz/i_n^2
+let frac_p_1mhz = s_p_1mhz/i_p^2
+echo "bias_frac_n_1mhz = $&frac_n_1mhz"
+echo "bias_frac_p_1mhz = $&frac_p_1mhz"
+
 * jitter to phase noise
 * A stage delay of T/8 integrates the noise current onto the node, so
 * sigma_t^2 = S_i td/(2 (C slew)^2) a transition, eight transitions a period,
 * and L(fm) = f^3 sigma_T^2/fm^2. S_i is taken at 1 MHz, flicker included.
 let stage_delay = 1/(8*f)
 let sigma_td2 = s_1mhz*stage_delay/(2*(c_node*slew_node)^2)
-let pn = 10*log10(f^3*8*sigma_td2/1e12)
+let pn_stage = 10*log10(f^3*8*sigma_td2/1e12)
+
+* The bias chain's noise is common to all eight stages, so it modulates the
+* frequency: L(fm) = f^2 S_y/(2 fm^2). Headers and footers are taken as fully
+* correlated, and the frequency as moving with the current one for one
+* (the series law gives 1 - f/F, less than one), so this part is an upper bound.
+let s_y = ((sqrt(frac_n_1mhz) + sqrt(frac_p_1mhz))/2)^2
+let pn_bias = 10*log10(f^2*s_y/(2*1e12))
+let pn = 10*log10(10^(pn_stage/10) + 10^(pn_bias/10))
 let s_i_1mhz_pa2 = s_1mhz*1e24
 let s_i_100mhz_pa2 = s_100mhz*1e24
 echo "s_i_1mhz_pa2 = $&s_i_1mhz_pa2"
 echo "s_i_100mhz_pa2 = $&s_i_100mhz_pa2"
 let slew_v_per_ns = slew_node/1e9
 echo "slew_v_per_ns = $&slew_v_per_ns"
+echo "pn_stage_dbc = $&pn_stage"
+echo "pn_bias_dbc = $&pn_bias"
 echo "pn_1mhz_dbc = $&pn"
 .endc
 .end
