@@ -6,7 +6,7 @@ SIGNOFF_PATH := PATH=$(abspath $(VENV))/bin:$$PATH
 JOBS ?= $(shell nproc)
 CORE_JOBS ?= 2
 
-.PHONY: test pytest layout rules signoff picture pulse930 mismatch-split mismatch-record crossings clean
+.PHONY: test pytest layout rules signoff picture pulse930 plots mismatch-split mismatch-record crossings clean
 
 # the test command of CI
 test: pytest rules signoff
@@ -53,6 +53,18 @@ picture: layout
 pulse930: layout $(VENV)/ready
 	$(SIGNOFF_PATH) signoff sim signoff/octophase.toml pulse930 --corner tt --samples 0
 	$(PYTHON) meas/plot_pulses.py build/signoff/octophase.sim.pulse930/spec/pulse930/tt/pulses.txt build/pulses_tt.png --vdd 1.2
+
+# Datasheet plots into doc/, from the kvco runs of a whole sign-off run, the
+# mismatch record and the model's sweep table. Each is read where its own run
+# leaves it, unless named on the command line.
+KVCO_RUNS ?= build/signoff/octophase/spec/kvco
+MISMATCH_RUNS ?= build/mismatch_record/spec/pulse930
+MODEL_SWEEP ?= build/model_sweep.csv
+
+plots: $(VENV)/ready
+	$(PYTHON) meas/plot_tuning.py $(KVCO_RUNS) doc/frequency_vs_vctrl.png
+	$(PYTHON) meas/plot_mismatch.py $(MISMATCH_RUNS) doc/mismatch_histograms.png
+	$(PYTHON) meas/plot_rejection.py $(MODEL_SWEEP) doc/harmonic_rejection.png
 
 # records outside CI, each written to build/ and copied into the documents by hand
 mismatch-split: layout $(VENV)/ready

@@ -7,6 +7,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+import budget
+
 OUTPUTS = 8
 IDEAL_SPACING_DEG = 360.0 / OUTPUTS
 IDEAL_DUTY_PCT = 100.0 / OUTPUTS
@@ -206,6 +208,19 @@ def pulse_errors(edges, periods=8):
         period=table.period,
         window=table.window,
     )
+
+
+def pulse_timing(edges, periods=8):
+    """Mean rise of each output after P0's, mean width and the period, over the last full periods of P0.
+
+    Every output must be ok, or MeasureError is raised.
+    """
+    table = _pulse_table(edges, periods)
+    if table.outputs_ok < OUTPUTS:
+        raise MeasureError(f"pulse timing needs all {OUTPUTS} outputs ok, {table.outputs_ok} are")
+    rises = (table.rise - table.bounds[:-1]).mean(axis=1)
+    widths = (table.fall - table.rise).mean(axis=1)
+    return rises, widths, table.period
 
 
 def spacing_sigma(errors):
@@ -420,7 +435,7 @@ def _pulse(args):
     figures = pulse_figures(edges, args.periods)
     errors = pulse_errors(edges, args.periods)
     high = high_pct(t, waves, vdd, figures.window)
-    return [
+    lines = [
         f"outputs_ok = {figures.outputs_ok}",
         f"spacing_err_deg = {figures.spacing_err_deg:.4f}",
         f"duty_err_pct = {figures.duty_err_pct:.4f}",
@@ -429,6 +444,19 @@ def _pulse(args):
         f"spacing_worst_pair = {figures.spacing_worst_pair}",
         f"spacing_sigma_deg = {spacing_sigma(errors):.4f}",
     ]
+
+    # Harmonic rejection
+    # The mixer needs all eight pulses, so with fewer the two figures are left
+    # out with a note and the exit status stays as it was.
+    if figures.outputs_ok < OUTPUTS:
+        print(f"edges.py: note: no hr3_db or hr5_db, {figures.outputs_ok} of {OUTPUTS} outputs ok",
+              file=sys.stderr)
+        return lines
+    try:
+        rejection = budget.rejection(*pulse_timing(edges, args.periods))
+    except budget.BudgetError as error:
+        raise MeasureError(f"harmonic rejection: {error}") from None
+    return lines + [f"hr3_db = {rejection.hr3_db:.3f}", f"hr5_db = {rejection.hr5_db:.3f}"]
 
 
 def _order(args):

@@ -1,6 +1,7 @@
 """Tests of the LO pulse edge measurements on synthetic cases."""
 
 import csv
+import math
 import os
 import subprocess
 import sys
@@ -26,6 +27,8 @@ PULSE_NAMES = [
     "period_ps",
     "spacing_worst_pair",
     "spacing_sigma_deg",
+    "hr3_db",
+    "hr5_db",
 ]
 
 
@@ -382,6 +385,64 @@ def test_order_after_a_stall_of_one_and_a_half_periods():
 def test_order_after_a_double_pulse():
     t_order = edges.order_time(load_edges("edges_startup_double.csv"), ENABLE)
     assert t_order == pytest.approx(1.0 + 3.75 * PERIOD * 1e9, abs=1e-9)
+
+
+# Harmonic rejection
+# Closed forms of the worst output, derived in test_budget.py: one pulse late
+# by theta, or wider by eps of the period.
+
+def late_worst_db(n, theta):
+    ratio = n * math.sin(math.pi / 8) * math.sqrt(10 + 6 * math.cos(theta))
+    return 20 * math.log10(ratio / (2 * math.sin(n * math.pi / 8) * abs(math.sin(n * theta / 2))))
+
+
+def wide_worst_db(n, eps):
+    fundamental = abs(4 * math.sin(math.pi / 8) * np.exp(1j * math.pi / 8)
+                      + math.sin(math.pi * eps) * np.exp(-1j * math.pi * eps))
+    return 20 * math.log10(n * fundamental / abs(math.sin(n * math.pi * eps)))
+
+
+def test_pulse_timing_of_a_skew_on_p3():
+    rises, widths, period = edges.pulse_timing(load_edges("edges_skew_p3.csv"))
+    expected = np.arange(8) * PERIOD / 8
+    expected[3] += 2 / 360 * PERIOD
+    assert rises == pytest.approx(expected, abs=1e-18)
+    assert widths == pytest.approx(np.full(8, PERIOD / 8), abs=1e-18)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+
+
+def test_pulse_timing_takes_the_mean_width():
+    # P5 is 0.8 % wide in one period of the eight, P2 0.6 % narrow in another
+    _, widths, _ = edges.pulse_timing(load_edges("edges_duty_p5.csv"))
+    expected = np.full(8, PERIOD / 8)
+    expected[5] += 0.008 / 8 * PERIOD
+    expected[2] -= 0.006 / 8 * PERIOD
+    assert widths == pytest.approx(expected, abs=1e-18)
+
+
+def test_pulse_timing_needs_every_output():
+    with pytest.raises(edges.MeasureError, match="all 8 outputs ok, 7 are"):
+        edges.pulse_timing(load_edges("edges_dead_p3.csv"))
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("wave_late_p3.txt", [late_worst_db(3, math.radians(1)), late_worst_db(5, math.radians(1))]),
+    ("wave_wide_p6.txt", [wide_worst_db(3, 0.005), wide_worst_db(5, 0.005)]),
+])
+def test_pulse_command_prints_harmonic_rejection(name, expected):
+    # P3 one degree late, or P6 at 13 % duty, in every period
+    result = run("pulse", f"tests/cases/{name}", "--vdd", "1.2", "--periods", "4")
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    assert [values["hr3_db"], values["hr5_db"]] == pytest.approx(expected, abs=1e-3)
+
+
+def test_pulse_command_leaves_out_rejection_without_every_output():
+    result = run("pulse", "tests/cases/wave_dead_p5.txt", "--vdd", "1.2", "--periods", "2")
+    assert result.returncode == 0, result.stderr
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == PULSE_NAMES[:-2]
+    assert figures(result)["outputs_ok"] == 7
+    assert "no hr3_db or hr5_db, 7 of 8 outputs ok" in result.stderr
 
 
 # Bad input

@@ -295,6 +295,16 @@ def wave_cases():
     times, columns = wave(dead, record_end(4), 6)
     write_wave("wave_p0_dead.txt", times, columns)
 
+    # One late and one wide output, for the harmonic rejection
+    times, columns = wave(ring(cycles=6, delay=lambda j, k: 1.0 if k == 3 else 0.0), record_end(6), 9)
+    write_wave("wave_late_p3.txt", times, columns)
+    times, columns = wave(ring(cycles=6, width=lambda j, k: 0.13 if k == 6 else 1 / 8), record_end(6), 10)
+    write_wave("wave_wide_p6.txt", times, columns)
+    dead = ring(cycles=6)
+    dead[5] = ([], [])
+    times, columns = wave(dead, record_end(6), 11)
+    write_wave("wave_dead_p5.txt", times, columns)
+
     high_cases()
     bad_inputs(*wave(ring(cycles=1), 0.3e-9, 7))
 
