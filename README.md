@@ -72,6 +72,8 @@ At 930 MHz the trim picked band 1 at 0.906 V (tt), band 6 at 0.532 V (slow_hot),
 
 ![The eight loaded pulses at 930 MHz, tt, extracted core (CI run of 3d3edba)](doc/pulses_tt.png)
 
+![Frequency against VCTRL in every band at the four corners, extracted core (kvco runs of the CI run of 0d56472), dashed lines at 420 and 960 MHz](doc/frequency_vs_vctrl.png)
+
 ## Running it
 
 The project needs these tools on the machine: ngspice 45, Magic 8.3 and KLayout 0.30, the IHP SG13G2 kit under `PDK_ROOT` (`/opt/pdk`), Python 3 with `venv` (the Makefile installs the packages of `requirements.txt` into `build/venv`), and `signoff`, the project's sign-off command. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failing item is on the pending list in `signoff/pending`.
@@ -85,6 +87,8 @@ The tests, as CI runs them: `make test` draws the core, runs pytest and our layo
     make test
 
 Records outside CI, each written under `build/` and copied into `doc/verification.md` with its commit: `make mismatch-split` (spacing and duty spread by device group), `make mismatch-record` (200 fixed seeds at tt) and `make crossings` (the shortest benches at the crossings of the specification's ranges). `make picture` redraws `doc/core_layout.png`.
+
+`make plots` draws the datasheet plots into `doc/`: frequency against VCTRL in every band at the four corners from the kvco runs of a whole `signoff run` (`KVCO_RUNS`), histograms of spacing and duty error over the mismatch record (`MISMATCH_RUNS`), and third- and fifth-harmonic rejection against frequency from the model's sweep table (`MODEL_SWEEP`). Each defaults to where its own run leaves it under `build/`, and a missing one stops the target.
 
 ## Pins
 
@@ -103,7 +107,7 @@ Records outside CI, each written under `build/` and copied into `doc/verificatio
 |---|---|
 | `ip/` | the circuit, one block a file: `octophase` (top-level wiring), `bias`, `enable`, `core`, `delay_cell`, `nand2`, `outbuf` |
 | `benches/` | ngspice decks, one a bench, and the mixer loads they share |
-| `meas/` | measurement code the decks call (edge timing, band edges and coverage), the pulse plot and the results table |
+| `meas/` | measurement code the decks call (edge timing, band edges and coverage), the harmonic-rejection budget, the pulse plot, the datasheet plots and the results table |
 | `tests/` | pytest tests of the measurement and layout-rule code on the synthetic cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `layout/` | the Magic script that draws the core, the picture script and our check of the latch-up tie distance and wide-metal spacing |
 | `verify/` | records outside CI: the mismatch split by device group, the 200-seed mismatch record and the corner crossings |

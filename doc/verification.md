@@ -10,7 +10,7 @@ Corners are those of the locked limits: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 
 |---|---|---|---|
 | tune | all eight bands, each at VCTRL 0.2 V and VDD - 0.2 V, in one transient | `covered_pct`, `f_low_bN_mhz`, `f_high_bN_mhz`, `periods_min` | 3 ps |
 | kvco | one band (the row's `band`), VCTRL in five even steps from 0.2 V to VDD - 0.2 V | `monotonic`, `kvco_mhz_per_v`, `f_N_mhz`, `vctrl_N`, `periods_min` | 3 ps |
-| pulse930 | picks the band from probes at mid control in bands 3 and 6, trims VCTRL by secant to 930 MHz within 0.5 %, then records the outputs | `outputs_ok`, `spacing_err_deg`, `duty_err_pct`, `high_pct`, `idd_ma`, `vcross_sN_up`, `vcross_sN_down`, `band_code`, `vctrl_v` | 3 ps probes, 2 ps record |
+| pulse930 | picks the band from probes at mid control in bands 3 and 6, trims VCTRL by secant to 930 MHz within 0.5 %, then records the outputs | `outputs_ok`, `spacing_err_deg`, `duty_err_pct`, `high_pct`, `idd_ma`, `hr3_db`, `hr5_db`, `vcross_sN_up`, `vcross_sN_down`, `band_code`, `vctrl_v` | 3 ps probes, 2 ps record |
 | start_discharged | every node at 0 V, EN rising at t = 0, band 0 and then band 7, both at VCTRL 0.2 V | `t_order_ns` (the worse of the two) | 3 ps |
 | start_forced | ring forced into a third-harmonic snapshot, all nodes high, and the preset reversed in phase order, EN rising at t = 0, band 0 at 0.2 V | `t_order_ns` (the worst of the three) | 3 ps |
 | noise | VCTRL trimmed to 600 MHz, slew of a ring node, `.noise` of one stage held at its switching point | `pn_1mhz_dbc`, an estimate | 3 ps |
@@ -21,6 +21,22 @@ Corners are those of the locked limits: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 
 A frequency is read from the last three whole periods of CK in each setting, all of them at least 2 ns after the setting began, and a setting that holds fewer than three such periods is an error. `tune` and `kvco` step their settings in one transient that pauses at each CK edge (`benches/steps.spice`): a setting is held until three periods that begin 2.5 ns after it differ by at most 0.2 % from first to last, or until 16 edges have come, and the next setting is applied where the run stands. The bias does not settle to 1 % in the 2 ns of the plan: in a `kvco` run at tt (band 5, extracted core) a period read 3 ns after a VCTRL step of 0.2 V was still 3.5 % slow, one read 5 ns after it 0.2 %. The trim of `pulse930` and `noise` reads its probes the same way in one transient, each probe's setting applied where the last one ended, and then starts the recorded run afresh at the setting found. Frequency is read at CK, a tap of ring node A1, because the pulse outputs are not meant to work far above 960 MHz and the upper bands reach 2 GHz at tt.
 
 Spacing, duty and order come from the 50 % crossings of the loaded outputs, computed by `meas/edges.py`. The high level is the median of each pulse over the middle half of its width, as a share of the supply, and the lowest over the outputs. A maximum would read the kick that the last stage couples through its gate-drain capacitance when the pulse ends, so a pulse with an 80 % plateau and a 10 % kick reads 80 and fails. `spacing_sigma_deg` is the standard deviation of the eight spacings about 45 degrees. Band edges, coverage and monotonicity come from `meas/tuning.py`. Both have pytest tests on synthetic cases in `tests/cases/` (a known skew on one pair, unequal skews in both orders, a factor of 2, a swapped edge, and missing, truncated or non-numeric input).
+
+## Harmonic rejection
+
+`meas/budget.py` carries the timing of the eight pulses through to the third- and fifth-harmonic rejection of the eight-path mixer. Each pulse is taken as a rectangle of unit height between its 50 % crossings. The in-phase output adds the paths (path k switched by Pk) with the weights 1, √2, 1, 0, -1, -√2, -1, 0, and the quadrature output uses the same set rotated by two phases. A rectangle from r to r + w has the nth Fourier coefficient sin(nπw/T)/(nπ) exp(-j2πn(r + w/2)/T), each output's coefficient a_n is the weighted sum of these, and the rejection is 20 log10(|a_1|/|a_n|). Ideal pulses cancel the third and fifth harmonics exactly. The figure is the worst of all eight rotations of the weights, which cover both outputs, their inverses and every choice of phase 0. Pulses whose edges have the same shape on every output cancel just as the rectangles do, because the cancellation comes from the weights and the spacing. Edges that differ from output to output are not counted.
+
+For one pulse late by θ (radians of the fundamental), all else ideal, the worst output is one that weights that pulse by √2, and
+
+    HRn = 20 log10( n sin(π/8) sqrt(10 + 6 cos θ) / (2 sin(nπ/8) |sin(nθ/2)|) )
+
+One degree late gives 39.55 dB for both harmonics. For small errors both are close to 20 log10(4 tan(π/8)/θ), so the 35 dB of the stretch row `hd3_rejection` allows about 1.7 degrees on one phase, or one pulse wider by about 0.87 % of the period.
+
+`meas/edges.py pulse` prints `hr3_db` and `hr5_db` from the mean rise of each output after P0 and its mean width over the measured periods. It leaves both out, with a note, when fewer than eight outputs are ok. `python3 meas/budget.py TABLE` prints both for every row of a sweep table with the columns `freq_mhz`, `band`, `vctrl_v`, `period_ps`, `rise0_ps` to `rise7_ps` (Pk's rise after P0's) and `width0_ps` to `width7_ps`. The tests check the closed form above and the one for a wide pulse at every output to 1e-6 dB, unequal errors on two phases in both orders, every choice of phase 0, wrong weights and doubled errors, and missing or garbled input.
+
+`signoff sim signoff/octophase.toml pulse930 --corner tt --samples 0` on commit 59f864e (extracted core, the other blocks schematic) gave `hr3_db` = 45.36 dB and `hr5_db` = 46.27 dB at tt, with a spacing error of 0.958 degree and a duty error of 1.249 % (band 1, VCTRL 0.906 V). The run that it makes at tt with 1.08 V and 85 C gave 45.55 and 47.04 dB.
+
+`meas/plot_rejection.py` plots both figures against frequency from the model's sweep table, for the datasheet (`make plots`). That table does not exist yet, so the plot has only been drawn from the synthetic table of the tests and is not in `doc/`.
 
 ## Start-up order
 
@@ -73,6 +89,8 @@ The taps and the buffers carried most of it, and the duty sigma (0.826 % with al
 | outputs_ok below 8 | 0 | | | | | 0 |
 
 Mean and sigma are over every output of every sample, each error the mean over the measured periods, so they hold the systematic errors between outputs as well as the draws. Worst and the counts are the bench's figures, the worst of any period. Against the aims of 0.8 degree of spacing sigma and 0.4 % of duty sigma, the design gives 1.407 degree and 0.498 %.
+
+`doc/mismatch_histograms.png` shows the signed spacing error of every adjacent pair and the duty error of every output in these 151 samples, each the mean over the four measured periods (`make plots`, `meas/plot_mismatch.py`). Run through `meas/edges.py pulse` with four periods, as the bench's post command now runs, the same samples give `hr3_db` from 28.9 to 52.6 dB (median 36.3 dB) and `hr5_db` from 29.7 to 45.7 dB. 61 of the 151 samples fall below the 35 dB of the stretch row `hd3_rejection`, and so do 2 of seeds 1 to 20, whose worst is 30.8 dB. The row itself, 20 samples in a sign-off run, has not been run.
 
 ## Corner crossings
 
