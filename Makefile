@@ -5,8 +5,9 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF_PATH := PATH=$(abspath $(VENV))/bin:$$PATH
 JOBS ?= $(shell nproc)
 CORE_JOBS ?= 2
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: test pytest layout rules signoff picture pulse930 mismatch-split mismatch-record crossings clean
+.PHONY: test pytest layout rules signoff ctrl-netlist picture pulse930 mismatch-split mismatch-record crossings clean
 
 # the test command of CI
 test: pytest rules signoff
@@ -37,13 +38,22 @@ rules: layout $(VENV)/ready
 # layout built above. The core configuration is short (one bench at four
 # corners), so it takes two workers and the long one takes every core:
 # the two overlap only for the core's first minutes.
-signoff: layout $(VENV)/ready
+signoff: layout ctrl-netlist $(VENV)/ready
 	mkdir -p build
 	( $(SIGNOFF_PATH) signoff run -j $(JOBS) signoff/octophase.toml > build/octophase.signoff.log 2>&1; echo $$? > build/octophase.status ) & \
 	( $(SIGNOFF_PATH) signoff run -j $(CORE_JOBS) signoff/core.toml > build/core.signoff.log 2>&1; echo $$? > build/core.status ) & \
 	wait
 	cat build/core.signoff.log build/octophase.signoff.log
 	test "$$(cat build/core.status)" = 0 && test "$$(cat build/octophase.status)" = 0
+
+# the order monitor as kit cells (typical Liberty), for the transistor benches
+ctrl-netlist: build/ctrl/octophase_ctrl.spice
+
+build/ctrl/octophase_ctrl.spice: rtl/octophase_ctrl.sv flow/ctrl/netlist.tcl flow/ctrl/spice_netlist.py
+	mkdir -p build/ctrl
+	CTRL_NETLIST_DIR=build/ctrl yosys -q -l build/ctrl/netlist.log -c flow/ctrl/netlist.tcl > /dev/null
+	python3 flow/ctrl/spice_netlist.py build/ctrl/octophase_ctrl.json $(STDCELL)/spice/sg13g2_stdcell.spice \
+		$(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib --top octophase_ctrl --out $@
 
 # picture of the drawn core for the documents
 picture: layout

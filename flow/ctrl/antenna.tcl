@@ -1,0 +1,3 @@
+# Antenna check of the routed order monitor
+read_db $::env(CTRL_RESULTS)/6_final.odb
+check_antennas -verbose

@@ -1,0 +1,5 @@
+# Timing repair once the clock tree is built, on propagated clocks
+set ::clock_tree_built 1
+source $::env(CTRL_SDC)
+repair_timing_helper
+detailed_placement

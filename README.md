@@ -74,7 +74,7 @@ At 930 MHz the trim picked band 1 at 0.906 V (tt), band 6 at 0.532 V (slow_hot),
 
 ## Running it
 
-The project needs these tools on the machine: ngspice 45, Magic 8.3 and KLayout 0.30, the IHP SG13G2 kit under `PDK_ROOT` (`/opt/pdk`), Python 3 with `venv` (the Makefile installs the packages of `requirements.txt` into `build/venv`), and `signoff`, the project's sign-off command. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failing item is on the pending list in `signoff/pending`.
+The project needs these tools on the machine: ngspice 45, Magic 8.3 and KLayout 0.30, Yosys 0.69 with its built-in `read_slang`, Icarus Verilog 13, OpenROAD with the stock OpenROAD flow scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT` (`/opt/pdk`), Python 3 with `venv` (the Makefile installs the packages of `requirements.txt` into `build/venv`), and `signoff`, the project's sign-off command. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failing item is on the pending list in `signoff/pending`.
 
 The main job, the 930 MHz run at tt with its figures and a plot of the eight pulses in `build/pulses_tt.png`:
 
@@ -83,6 +83,8 @@ The main job, the 930 MHz run at tt with its figures and a plot of the eight pul
 The tests, as CI runs them: `make test` draws the core, runs pytest and our layout-rule check, then `signoff run` on both configurations side by side.
 
     make test
+
+`make ctrl-netlist` maps the order monitor to the kit's cells with the typical Liberty and writes `build/ctrl/octophase_ctrl.spice` for the transistor benches. `make signoff` builds it first.
 
 Records outside CI, each written under `build/` and copied into `doc/verification.md` with its commit: `make mismatch-split` (spacing and duty spread by device group), `make mismatch-record` (200 fixed seeds at tt) and `make crossings` (the shortest benches at the crossings of the specification's ranges). `make picture` redraws `doc/core_layout.png`.
 
@@ -97,13 +99,45 @@ Records outside CI, each written under `build/` and copied into `doc/verificatio
 | IBIAS | 20 uA into the pin | reference for the floor current and the start-up boost |
 | P0..P7 | 0 to VDD | 12.5 % pulses, Pk rises k/8 of a period after P0. Each drives one sg13_lv_nmos gate (W 10 um, L 0.13 um) and 20 fF of wire |
 
+## Order monitor
+
+The order monitor (`rtl/octophase_ctrl.sv`, module `octophase_ctrl`) tells the receiver that the ring runs in the right mode. It samples LATE on every rising edge of CK. Both come from tap inverters in the core, CK as the complement of phase 0 and LATE as the complement of phase 2. In correct order phase 2 lags phase 0 by 90 degrees, so LATE is low at every rising CK edge and changes a quarter period either side of it. In the third-harmonic mode LATE is high there. A flip-flop takes each sample, a thermometer of eight flip-flops counts the low samples in a row, and READY comes straight from its last stage.
+
+| Port | Direction | Function |
+|---|---|---|
+| EN | input | high runs the monitor. Low clears READY at once, whether CK runs or not |
+| CK | input | sampling clock, the complement of ring phase 0 |
+| LATE | input | complement of ring phase 2, low at the CK edge in correct order |
+| READY | output | high once eight samples in a row were low |
+
+READY rises on the CK edge after the eighth low sample, which is the ninth CK edge after EN rises at the earliest. A high sample clears it on the next CK edge, and it rises again after eight fresh low samples. The monitor only changes on CK edges, so a ring that stops leaves READY where it was. It does not detect a stopped ring, and the receiver toggles EN to restart one.
+
+`ctrl_bench` runs the testbench `benches/ctrl_bench.sv` and the reset test `benches/ctrl_reset.sv` in Icarus around the real-number model of the ring (`rtl/octophase_model.sv`), once on the RTL and once on the Yosys netlist of kit cells with the kit's Verilog models. Icarus cannot read those models' specify blocks, so the bench simulates a copy without them. The testbench covers a start at the bottom (band 0, VCTRL 0.2 V) and at the top of the range (band 7, VCTRL VDD - 0.2 V), a second model held in the third-harmonic mode that must never set READY, single and double high samples injected on LATE, EN toggled while running and while counting, and a ring frozen by forcing the model's `ring_stalled`, with READY high, with READY low and with EN falling during the stall. It counts failed checks, and the reset test counts every look at READY that finds X or Z once EN has been low. The planted fault `tests/faults/ctrl_seven_samples.patch` takes READY from the seventh stage. By hand it gave 30 failed checks against none on the clean design.
+
+`ctrl_flow` runs `flow/ctrl/run.sh`, the stock OpenROAD flow for ihp-sg13g2 on one thread with `CORNERS = slow fast`, then OpenSTA on the routed design with one Liberty corner loaded at a time. The constraints (`flow/ctrl/constraint.sdc`) clock CK at 2397 MHz (417 ps), the highest frequency of the bounded top of the range at any corner (band 7 at VDD - 0.2 V, fast_cold). LATE arrives between T/4 and 3T/4 after the CK edge, and a 5 % derate applies early and late. EN is a false path, because it only rises while the ring is held in its preset state and CK stays still for the enable delay after it.
+
+| Figure | Value |
+|---|---|
+| failed checks, RTL and netlist | 0 |
+| unknown outputs after reset | 0 |
+| routing DRC and antenna violations | 0 |
+| worst slack, slow Liberty (1.08 V, 125 C) | -0.285 ns (setup), hold -0.089 ns |
+| worst slack, fast Liberty (1.32 V, -40 C) | 0.027 ns (hold), setup 0.110 ns |
+| flow run time | about 1 minute on one thread |
+
+These figures come from `signoff sim` of `ctrl_bench` and `ctrl_flow` on this design. The slow corner cannot close at 417 ps with any path from one flip-flop through a gate to the next. There the sample flip-flop takes 0.38 ns from CLK to Q into its eight loads, the NOR gate 0.10 ns and the next flip-flop's setup 0.20 ns. LATE also misses hold by 0.089 ns at that corner, behind the 0.33 ns of the clock tree, and a hold buffer long enough would break its setup. The ring reaches at most 1076 MHz at the slow corners, so the row stands on the pending list with its figure.
+
+`make ctrl-netlist` writes the subcircuit `.subckt octophase_ctrl VDD VSS EN CK LATE READY` of kit cells (sg13g2_dfrbpq_1, sg13g2_nor2b_1 and sg13g2_tiehi). `flow/ctrl/spice_netlist.py` takes each cell's pin order from the kit's SPICE and adds the supplies, which Yosys's own SPICE writer leaves out. Once, by hand, ngspice ran it at tt with the kit's cells, a 1 GHz CK and LATE held low, and READY rose about 0.15 ns after the ninth CK edge.
+
 ## Layout of the tree
 
 | Path | Content |
 |---|---|
 | `ip/` | the circuit, one block a file: `octophase` (top-level wiring), `bias`, `enable`, `core`, `delay_cell`, `nand2`, `outbuf` |
-| `benches/` | ngspice decks, one a bench, and the mixer loads they share |
-| `meas/` | measurement code the decks call (edge timing, band edges and coverage), the pulse plot and the results table |
+| `rtl/` | the order monitor `octophase_ctrl` in SystemVerilog |
+| `flow/ctrl/` | the order monitor's stock-flow configuration, constraints and timing script, and the synthesis script and SPICE writer of its kit-cell netlist |
+| `benches/` | ngspice decks, one a bench, and the mixer loads they share. The order monitor's Icarus testbench and reset test, with the script that runs them |
+| `meas/` | measurement code the decks call (edge timing, band edges and coverage), the figures of the order monitor's bench and flow, the pulse plot and the results table |
 | `tests/` | pytest tests of the measurement and layout-rule code on the synthetic cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `layout/` | the Magic script that draws the core, the picture script and our check of the latch-up tie distance and wide-metal spacing |
 | `verify/` | records outside CI: the mismatch split by device group, the 200-seed mismatch record and the corner crossings |
