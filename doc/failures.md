@@ -20,6 +20,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Boost kick on the floor.** Switching the boost disturbed IBIAS and with it the floor current. The floor gate now has an rppd and MOS-capacitor filter, and the copies turn off one gate delay before the boost sources.
 
+**Bias chain flicker left out of the noise estimate.** The noise bench held one stage at its trip point with header and footer in series, so noise common to both cancelled and the bias chain's flicker never reached the estimate. A header and a footer on the bias copy's lines read 7.4e-14 and 1.7e-13 per Hz of fractional current noise at 1 MHz, worth -76.7 dBc/Hz as frequency modulation, against -84.2 dBc/Hz from the stage. The bench now prints both parts. The copy chain's mirrors (sum diodes, copies and DAC units) were 0.2 um long and small, and the header side runs through two of them. At 0.4 um with twice the width the two probes read 5.0e-14 and 1.0e-13 and the bias part -78.7 dBc/Hz (`signoff sim` of noise at tt). Start-up at slow_cold stayed at 6.08 ns and the DAC steps within 5 to 8 % of their mean. The masters and the ring devices were left as they are, since their gates set the ring's own sizes.
+
+**Band gain short of (2 + code)/2.** A .dc of the bias alone reads a band 7 to band 0 ratio of 3.8 to 4.1 in the footer current over the corners, not 4.5, because each DAC unit sees less drain voltage as the master's gate rises. Coverage holds with it, and the real-number model carries each band's gain as fitted.
+
 ## Enable
 
 **RUN bump from a discharged start.** With every node at 0 V, each inverter output pulls up at once and RUN rose to 0.2 to 0.3 V. Strong pull-ups in the first, third and last inverters and a weak RUN driver let the right nodes win.
@@ -86,6 +90,10 @@ The figures in this section come from scratch copies of the schematic with estim
 **Duty with the drawn core.** The extracted core narrowed the pulses at slow_hot further than the wiring estimates did, and its tap nets were not equal (12.0 to 15.2 fF in one cut), which spread the duty of the eight outputs by up to 2 %. With a 4.5 um NAND pull-up slow_hot read down to -2.46 %. Tighter tap routes brought the spread to about 0.4 % at tt and 0.9 % at slow_hot, and the pull-up went to 4.35 um, between 4.1 um (tt +1.58 %, slow_hot -0.82 %) and the larger sizes that fail at the slow corners. A first tap of 3.2 um instead of 3.0 um moved slow_cold to -2.42 %, so the tap stayed at 3.0 um. These are `signoff sim` runs of pulse930 with the extracted core.
 
 **Duty missed at the slow corners with the drawn core.** In the sign-off run of commit 0efeff6 the duty error read 1.37 % at tt, 1.50 % at slow_hot, 1.68 % at slow_cold and 1.59 % on fast_cold at 1.08 V and 85 C. Two causes. At the slow corners the buffer's first stage left N1 at 0.98 to 1.00 V of 1.08 V, and each later stage cut the unfinished pulse shorter, so any narrowing of the pulse at the NAND came out about twice as large at the output. And the ON-side taps lagged the OP-side ones by about 0.9 degree because the TN net carries about 0.9 fF more in the drawn cell, which spread the duty of the eight outputs. The buffer's first two stages are now larger (stage 1 at 5 um and 3.4 um, stage 2 pull-down at 4.6 um, stage 3 pull-down at 9.6 um), which gives full swing at the slow corners, narrows the gap between the mean duty at tt and at slow_hot from 2.1 % to 1.8 % and the spread of the eight outputs at slow_hot from 1.0 % to 0.6 %, and the ON side's second tap inverter is 0.87 of the OP side's. Scratch reruns of the recorded part of `pulse930` at the control voltage that the sign-off run had trimmed (the ring is unchanged) read 1.24 % at tt, 1.06 % at slow_hot, 1.14 % at slow_cold, 1.20 % at fast_cold and 1.33 % at the fast, hot, low-supply point. Tried and dropped, with buffers of this kind: a 3.6 um first tap PMOS (it loads the ring, which then trims into another band, and slow_hot read 2.16 % after the trim), headers at 0.9 of the footers (spacing 0.6 degree worse) and at 0.96 (slow_hot 2.86 % after the trim) and a 6 um NAND pull-up (pulses collapsed to 80 % of the supply at the slow corners).
+
+## Order monitor
+
+**Slow-corner slack at the top of the range.** The monitor is timed with CK at the highest ring frequency of any corner, 2428.5 MHz (412 ps) at fast_cold, and at the kit's slow Liberty corner (1.08 V, 125 C) no flip-flop that changes on every CK edge fits in that period. A sample flip-flop followed by a saturating thermometer, one gate between stages and READY straight from a flip-flop, left -0.285 ns at 417 ps: the sample flip-flop takes 0.38 ns from CLK to Q into its eight loads, the NOR gate 0.10 ns and the next flip-flop's setup 0.20 ns. The kit's other flip-flops (sg13g2_dfrbpq_2, sg13g2_sdfrbpq) were slower than sg13g2_dfrbpq_1, and a second sample flip-flop to halve its load gained 12 ps. Even a toggle flip-flop's own loop, CLK to Q and setup with no gate, is about 0.48 ns at that corner. LATE also misses hold there by 0.089 ns behind the 0.33 ns of the clock tree, and the flow's hold repair added no buffer at either margin tried. The ring reaches at most 1076 MHz at the slow corners, so the row stays pending with its figure (-0.29 ns at 412 ps).
 
 ## Layout
 
