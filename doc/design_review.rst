@@ -49,9 +49,12 @@ corner named.
      - A three-point model fit misses the kinks of the two V-to-I legs and errs
        by +9 % and -5 % at the quarter points.
      - high
-     - Not built. The model will follow the bias equations and be judged at
-       points it was not fitted on.
-     - row ``model_frequency``, pending
+     - The real-number model follows the bias equations (floor, two clipped
+       legs with their own thresholds and slopes, band gain) and the series
+       law, is fitted per corner from a .dc of the bias and a few ring
+       points, and is judged at six or more settings per corner that the fit
+       did not use.
+     - row ``model_frequency``
    * - R5
      - The latch crossing follows the pull-up to pull-down ratio, which moves
        every pulse width by 5.5 to 8 ps between corners.
@@ -78,9 +81,10 @@ corner named.
      - In the third-harmonic mode a LATE tap one or three phases after CK
        samples low, so READY would be set in the wrong mode.
      - medium
-     - LATE is taken from phase 2 against CK on phase 0. The order monitor is
-       not built yet.
-     - ``ctrl_bench``, pending
+     - LATE is taken from phase 2 against CK on phase 0. The order monitor's
+       testbench runs the model held in the third-harmonic mode, which must
+       never set READY.
+     - row ``logic_bench``
    * - R9
      - The plan understated CPU, and two-core CI came out over its limit.
      - high
@@ -90,8 +94,10 @@ corner named.
    * - R10
      - A layout fault cannot be caught in a configuration of kind models.
      - medium
-     - Not built. The drawn core gets its own configuration of kind analog.
-     - layout, pending
+     - The drawn core has its own configuration of kind analog, and the
+       planted swap of two NAND inputs in ``layout/core.tcl`` is caught by its
+       LVS.
+     - ``signoff/core.toml``, fault ``layout_swapped_nand``
    * - S1
      - The extracted rows (coverage, spacing, duty, high level, model
        agreement) sit in the kind-models configuration, so they can all pass
@@ -119,10 +125,14 @@ corner named.
      - LATE is low only from T/4 before the CK edge to T/4 after it, 260 ps
        at 960 MHz, and no slack or READY row checks that window.
      - medium
-     - Not built. The order monitor's constraints will clock CK at the highest
-       ring frequency with LATE changing at T/4 and 3T/4 after its edge, and a
-       transistor row will check that READY rises at the top of band 7.
-     - ``ctrl_flow``, READY row, pending
+     - The order monitor's constraints clock CK at the highest ring frequency
+       of any corner (2428.5 MHz at fast_cold) with LATE changing at T/4 and
+       3T/4 after its edge, and the ``ready`` bench runs the top level with
+       the monitor as kit cells at the top of band 7 at every corner. The
+       slow Liberty corner misses by 0.29 ns at that clock, since no
+       flip-flop that changes on every edge fits in 412 ps there.
+     - rows ``logic_slack_slow`` (pending), ``logic_slack_fast``,
+       ``ready_top``, ``ready_bottom``, ``ready_held``
    * - C1
      - At tt and 930 MHz a 10 mV offset on the first tap NMOS (0.6 by
        0.13 um) moves its edge by 2.5 ps, so that device alone gives about
@@ -163,8 +173,11 @@ corner named.
        flicker noise, common to all stages, cancels out of the estimate,
        which is about 3 dB optimistic.
      - medium
-     - Not built. The estimate will add the bias chain's term, printed apart,
-       and the mirrors will be made longer where that costs little.
+     - The estimate adds the bias chain's common current noise, read on a
+       header and a footer on the bias lines, as frequency modulation and
+       prints it apart from the stage's part. The copy chain's mirrors went
+       from 0.2 um to 0.4 um, which took the bias part from -76.7 to
+       -78.7 dBc/Hz without slowing start-up.
      - row ``phase_noise`` (stretch)
    * - C6
      - Over the mismatch samples only spacing was judged, and the spacing

@@ -1,6 +1,6 @@
 # Verification
 
-Every bench is a plain ngspice deck in `benches/` that includes `ip/octophase.spice` through `benches/drive.spice`, so each one runs the whole circuit as transistors: enable, bias, ring, pulse gates and buffers. In both sign-off configurations the core is the netlist that Magic extracts from the drawn layout (capacitance only), and the other blocks are schematic with estimated wire loads. `signoff` supplies the kit's models for each corner, the temperature and the mismatch seed. The outputs drive the mixer load of `benches/loads.spice` (one sg13_lv_nmos gate of 10 um by 0.13 um plus 20 fF of `cparasitic` each). EN and BAND come through 100 ohm with 50 ps edges, VCTRL through 1 kohm, and IBIAS from a 20 uA source with 1 Mohm across it. CK and LATE each drive one input pin of a kit flip-flop (`sg13g2_dfrbp_1`) until the order monitor is in place.
+Every bench is a plain ngspice deck in `benches/` that includes `ip/octophase.spice` through `benches/drive.spice`, so each one runs the whole circuit as transistors: enable, bias, ring, pulse gates and buffers. In both sign-off configurations the core is the netlist that Magic extracts from the drawn layout (capacitance only), and the other blocks are schematic with estimated wire loads. `signoff` supplies the kit's models for each corner, the temperature and the mismatch seed. The outputs drive the mixer load of `benches/loads.spice` (one sg13_lv_nmos gate of 10 um by 0.13 um plus 20 fF of `cparasitic` each). EN and BAND come through 100 ohm with 50 ps edges, VCTRL through 1 kohm, and IBIAS from a 20 uA source with 1 Mohm across it. CK and LATE each drive one input pin of a kit flip-flop (`sg13g2_dfrbp_1`), the load that the order monitor's first cells give them, except in `ready`, where the monitor itself is in place as kit cells.
 
 Corners are those of the locked limits: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff, 1.32 V, -20 C), each with the resistor and capacitor corners named there. The mismatch run is 20 fixed-seed samples at tt. The extraction gives one device per drawn finger, so every finger draws its own mismatch, where a schematic device with `ng` draws once.
 
@@ -16,6 +16,10 @@ Corners are those of the locked limits: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 
 | noise | VCTRL trimmed to 600 MHz, slew of a ring node, `.noise` of one stage held at its switching point | `pn_1mhz_dbc`, an estimate | 3 ps |
 | ring_fullon | the product's `lo_path` (core, buffers, flip-flop loads) with its headers and footers at the rails | `f_fullon_mhz` | 1 ps |
 | pulse_top | band 7 at VCTRL = VDD - 0.2 V, the top of the tuning range, recorded after start-up | `f_top_mhz`, `outputs_ok`, `high_pct`, `spacing_err_deg`, `duty_err_pct` | 2 ps |
+| ready | the top level with the order monitor (`ip/octophase_ready.spice`, the monitor synthesised to kit cells by `make ctrl-netlist`), every node at 0 V, EN rising at t = 0, band 7 at VDD - 0.2 V, or with `bottom = 1` band 0 at 0.2 V | `t_ready_ns`, `ready_falls`, `t_order_ns` | 3 ps |
+| bias | the bias alone, `.op` at every band code at VCTRL 0.2 V and VDD - 0.2 V, one main footer and one main header on VBN and VBP with their drains at half the supply | `dac_step_err_pct`, `gain7_low`, `gain7_top` | |
+| ctrl_bench | the order monitor's Icarus testbench around the real-number model and its reset test, on the RTL and on the kit-cell netlist | `failures`, `unknown_outputs` | |
+| ctrl_flow | the stock OpenROAD flow on the order monitor, then OpenSTA at the slow and fast Liberty corners | `violations`, `slack_slow_ns`, `slack_fast_ns` | |
 | rules (core) | our KLayout script on the drawn GDS, for the cell that the extracted netlist names | `tie_distance_um`, `wide_spacing_violations` | |
 
 A frequency is read from the last three whole periods of CK in each setting, all of them at least 2 ns after the setting began, and a setting that holds fewer than three such periods is an error. `tune` and `kvco` step their settings in one transient that pauses at each CK edge (`benches/steps.spice`): a setting is held until three periods that begin 2.5 ns after it differ by at most 0.2 % from first to last, or until 16 edges have come, and the next setting is applied where the run stands. The bias does not settle to 1 % in the 2 ns of the plan: in a `kvco` run at tt (band 5, extracted core) a period read 3 ns after a VCTRL step of 0.2 V was still 3.5 % slow, one read 5 ns after it 0.2 %. The trim of `pulse930` and `noise` reads its probes the same way in one transient, each probe's setting applied where the last one ended, and then starts the recorded run afresh at the setting found. Frequency is read at CK, a tap of ring node A1, because the pulse outputs are not meant to work far above 960 MHz and the upper bands reach 2 GHz at tt.
@@ -52,7 +56,13 @@ One degree late gives 39.55 dB for both harmonics. For small errors both are clo
 
 ## Phase noise estimate
 
-ngspice has no periodic noise analysis, so `noise` makes an estimate from `.noise`. It trims VCTRL to 600 MHz, reads the slew of ring node A1 at mid-rail, then holds one copy of the delay cell at its switching point (each main inverter's input tied to its output, starving currents from a second bias copy at the same setting). `.noise` with a current source at the stage output gives the noise current into that node, and `.ac` gives the node capacitance. A stage delay of T/8 integrates that current onto the node, so one transition has a jitter variance of S_i (T/8) / (2 (C slew)^2). Eight transitions make a period, and L(fm) = f^3 sigma_T^2 / fm^2. S_i is taken at 1 MHz, so flicker noise at the offset is counted as if it were white. In the CI run of commit 0d56472 at tt, with the extracted core, this gives -84.2 dBc/Hz (S_i 209 pA^2/Hz at 1 MHz and 22.3 pA^2/Hz at 100 MHz, C 27.9 fF, slew 3.57 V/ns, VCTRL 0.434 V in band 1), which misses the stretch row of -95 dBc/Hz. With the 100 MHz density alone it would read about 9.7 dB lower. The held stage is the schematic delay cell, so C, read from `.ac` on that copy, leaves out the 12 fF or so of drawn wiring on a ring node, which makes the estimate about 3 dB pessimistic on that count. The kit's rppd makes thermal noise in `.noise` (a 7.8 kohm rppd gave 11.34 nV/sqrt(Hz) against 11.37 from 4kTR), so the bias copy's resistors are counted.
+ngspice has no periodic noise analysis, so `noise` makes an estimate from `.noise`, in two parts. It trims VCTRL to 600 MHz and reads the slew of ring node A1 at mid-rail.
+
+The stage's own part holds one copy of the delay cell at its switching point (each main inverter's input tied to its output, starving currents from a second bias copy at the same setting). `.noise` with a current source at the stage output gives the noise current into that node, and `.ac` gives the node capacitance. A stage delay of T/8 integrates that current onto the node, so one transition has a jitter variance of S_i (T/8) / (2 (C slew)^2). Eight transitions make a period, and L(fm) = f^3 sigma_T^2 / fm^2. S_i is taken at 1 MHz, so flicker noise at the offset is counted as if it were white. Header and footer sit in series in this held stage, so noise common to both cancels there.
+
+The bias chain's part is that common noise. One main header and one main footer on the bias copy's lines, their drains held at half the supply, give the fractional current noise S_I/I^2 at 1 MHz on each side. The chain is shared by all eight stages, so it moves the frequency: L(fm) = f^2 S_y / (2 fm^2), with S_y the square of the mean of the two sides' root densities. That takes the two sides as fully correlated and the frequency as moving one for one with the current, where the series law gives 1 - f/F, so this part is an upper bound. It also counts the probe devices' own noise, which the stage part counts too.
+
+`signoff sim signoff/octophase.toml noise --corner tt` on commit c4e36bb (extracted core, the other blocks schematic) gave -84.5 dBc/Hz for the stage (S_i 203 pA^2/Hz at 1 MHz, C 28.0 fF, slew 3.62 V/ns, VCTRL 0.417 V in band 1) and -78.7 dBc/Hz for the bias chain (S_I/I^2 of 5.0e-14 on the footer side and 1.0e-13 on the header side), -77.7 dBc/Hz in all. That misses the stretch row of -95 dBc/Hz. Before the copy chain's mirrors went to 0.4 um the bias part read -76.7 dBc/Hz (`doc/failures.md`). The held stage is the schematic delay cell, so C leaves out the 12 fF or so of drawn wiring on a ring node, which makes the stage part about 3 dB pessimistic on that count. The kit's rppd makes thermal noise in `.noise` (a 7.8 kohm rppd gave 11.34 nV/sqrt(Hz) against 11.37 from 4kTR), so the bias copy's resistors are counted.
 
 ## The drawn core
 
