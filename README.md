@@ -103,36 +103,6 @@ Records outside CI, each written under `build/` and copied into `doc/verificatio
 | IBIAS | 20 uA into the pin | reference for the floor current and the start-up boost |
 | P0..P7 | 0 to VDD | 12.5 % pulses, Pk rises k/8 of a period after P0. Each drives one sg13_lv_nmos gate (W 10 um, L 0.13 um) and 20 fF of wire |
 
-## Order monitor
-
-The order monitor (`rtl/octophase_ctrl.sv`, module `octophase_ctrl`) tells the receiver that the ring runs in the right mode. It samples LATE on every rising edge of CK. Both come from tap inverters in the core, CK as the complement of phase 0 and LATE as the complement of phase 2. In correct order phase 2 lags phase 0 by 90 degrees, so LATE is low at every rising CK edge and changes a quarter period either side of it. In the third-harmonic mode LATE is high there. A flip-flop takes each sample, a thermometer of eight flip-flops counts the low samples in a row, and READY comes straight from its last stage.
-
-| Port | Direction | Function |
-|---|---|---|
-| EN | input | high runs the monitor. Low clears READY at once, whether CK runs or not |
-| CK | input | sampling clock, the complement of ring phase 0 |
-| LATE | input | complement of ring phase 2, low at the CK edge in correct order |
-| READY | output | high once eight samples in a row were low |
-
-READY rises on the CK edge after the eighth low sample, which is the ninth CK edge after EN rises at the earliest. A high sample clears it on the next CK edge, and it rises again after eight fresh low samples. The monitor only changes on CK edges, so a ring that stops leaves READY where it was. It does not detect a stopped ring, and the receiver toggles EN to restart one.
-
-`ctrl_bench` runs the testbench `benches/ctrl_bench.sv` and the reset test `benches/ctrl_reset.sv` in Icarus around the real-number model of the ring (`rtl/octophase_model.sv`), once on the RTL and once on the Yosys netlist of kit cells with the kit's Verilog models. Icarus cannot read those models' specify blocks, so the bench simulates a copy without them. The testbench covers a start at the bottom (band 0, VCTRL 0.2 V) and at the top of the range (band 7, VCTRL VDD - 0.2 V), a second model held in the third-harmonic mode that must never set READY, single and double high samples injected on LATE, EN toggled while running and while counting, and a ring frozen by forcing the model's `ring_stalled`, with READY high, with READY low and with EN falling during the stall. It counts failed checks, and the reset test counts every look at READY that finds X or Z once EN has been low. The planted fault `tests/faults/ctrl_seven_samples.patch` takes READY from the seventh stage. By hand it gave 30 failed checks against none on the clean design.
-
-`ctrl_flow` runs `flow/ctrl/run.sh`, the stock OpenROAD flow for ihp-sg13g2 on one thread with `CORNERS = slow fast`, then OpenSTA on the routed design with one Liberty corner loaded at a time. The constraints (`flow/ctrl/constraint.sdc`) clock CK at 2397 MHz (417 ps), the highest frequency of the bounded top of the range at any corner (band 7 at VDD - 0.2 V, fast_cold). LATE arrives between T/4 and 3T/4 after the CK edge, and a 5 % derate applies early and late. EN is a false path, because it only rises while the ring is held in its preset state and CK stays still for the enable delay after it.
-
-| Figure | Value |
-|---|---|
-| failed checks, RTL and netlist | 0 |
-| unknown outputs after reset | 0 |
-| routing DRC and antenna violations | 0 |
-| worst slack, slow Liberty (1.08 V, 125 C) | -0.285 ns (setup), hold -0.089 ns |
-| worst slack, fast Liberty (1.32 V, -40 C) | 0.027 ns (hold), setup 0.110 ns |
-| flow run time | about 1 minute on one thread |
-
-These figures come from `signoff sim` of `ctrl_bench` and `ctrl_flow` on this design. The slow corner cannot close at 417 ps with any path from one flip-flop through a gate to the next. There the sample flip-flop takes 0.38 ns from CLK to Q into its eight loads, the NOR gate 0.10 ns and the next flip-flop's setup 0.20 ns. LATE also misses hold by 0.089 ns at that corner, behind the 0.33 ns of the clock tree, and a hold buffer long enough would break its setup. The ring reaches at most 1076 MHz at the slow corners, so the row stands on the pending list with its figure.
-
-`make ctrl-netlist` writes the subcircuit `.subckt octophase_ctrl VDD VSS EN CK LATE READY` of kit cells (sg13g2_dfrbpq_1, sg13g2_nor2b_1 and sg13g2_tiehi). `flow/ctrl/spice_netlist.py` takes each cell's pin order from the kit's SPICE and adds the supplies, which Yosys's own SPICE writer leaves out. Once, by hand, ngspice ran it at tt with the kit's cells, a 1 GHz CK and LATE held low, and READY rose about 0.15 ns after the ninth CK edge.
-
 ## Layout of the tree
 
 | Path | Content |
