@@ -1,0 +1,208 @@
+`timescale 1ps/1fs
+
+// Real-number model of octophase. The starving current is the bias block's sum
+// (floor, PMOS leg, clipped NMOS leg and residual leg) times the band gain, and
+// the ring frequency follows from it by the series law of the ring. Eight ring
+// phases step one eighth of a period at a time, and P, CK and LATE are made
+// from them by the same gates as in the circuit, so the third-harmonic mode
+// needs no outputs of its own. Parameters of one corner are read at time 0
+// from +octophase_params=FILE, written by meas/model_bench.py.
+module octophase_model #(parameter int START_MODE = 1) (   // 1: fundamental; 3: third-harmonic mode, as a failed preset would leave it
+  input  logic       EN,
+  input  logic [2:0] BAND,
+  input  real        VCTRL,    // volts
+  output logic [7:0] P,
+  output logic       CK,
+  output logic       LATE
+);
+
+  // preset: phases 0, 5, 6 and 7 high, an eighth of a period before phase 1 rises
+  localparam logic [7:0] PRESET = (START_MODE == 3) ? 8'b1010_0101 : 8'b1110_0001;
+  localparam real H3_SPEEDUP = 3.0;
+
+  // Defaults: the tt fit of a probe run on the drawn core, before the bench
+  // existed; the bench's own tt fit replaces them.
+  real vctrl_min_v = 0.0;
+  real vctrl_max_v = 1.2;
+  real floor_ua = 41.56928;
+  real pmos_threshold_v = -0.06676;
+  real pmos_slope_ua_per_v = 62.93375;
+  real pmos_max_ua = 61.82345;
+  real pmos_knee_v = 0.00535;
+  real nmos_threshold_v = 0.27352;
+  real nmos_slope_ua_per_v = 194.36212;
+  real nmos_max_ua = 62.19227;
+  real nmos_knee_v = 0.03882;
+  real residual_threshold_v = 0.60604;
+  real residual_slope_ua_per_v = 38.68026;
+  real residual_knee_v = 0.00779;
+  real band_gain [0:7] = '{1.0, 1.43182, 1.84743, 2.25135, 2.64495, 3.03102, 3.40957, 3.7816};
+  real gain_slope_per_ua = 0.00013;
+  real ring_fullon_mhz = 2087.185;
+  real ring_k_mhz_per_ua = 4.31036;
+  real ring_order = 1.68;
+  real pulse_delay_ps = 150.0;
+  real pulse_period_ps = 1075.0;
+  real start_delay_ps = 3000.0;
+  real rise_offset_ps [0:7] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+  real width_ps [0:7] = '{134.4, 134.4, 134.4, 134.4, 134.4, 134.4, 134.4, 134.4};
+
+  logic ring_stalled;
+  assign ring_stalled = 1'b0;
+  logic [7:0] phase = PRESET;
+  logic [7:0] rise_input = PRESET;
+  logic [7:0] fall_input = {PRESET[4:0], PRESET[7:5]};
+  int position = 0;
+
+  // bias equations
+
+  function automatic real soft_ramp(input real x, input real knee);
+    real k;
+    k = (knee > 1e-9) ? knee : 1e-9;
+    if (x / k > 40.0) return x;
+    if (x / k < -40.0) return 0.0;
+    return k * $ln(1.0 + $exp(x / k));
+  endfunction
+
+  function automatic real clipped_leg(input real v, input real threshold, input real slope,
+                                      input real maximum, input real knee);
+    real drive;
+    drive = slope * (v - threshold);
+    return soft_ramp(drive, slope * knee) - soft_ramp(drive - maximum, slope * knee);
+  endfunction
+
+  function automatic real control_current(input real vctrl, input int code);
+    real v, sum, mirrored;
+    v = (vctrl < vctrl_min_v) ? vctrl_min_v : (vctrl > vctrl_max_v) ? vctrl_max_v : vctrl;
+    sum = floor_ua
+        + clipped_leg(v, pmos_threshold_v, pmos_slope_ua_per_v, pmos_max_ua, pmos_knee_v)
+        + clipped_leg(v, nmos_threshold_v, nmos_slope_ua_per_v, nmos_max_ua, nmos_knee_v)
+        + soft_ramp(residual_slope_ua_per_v * (v - residual_threshold_v),
+                    residual_slope_ua_per_v * residual_knee_v);
+    mirrored = band_gain[code] * sum;
+    return mirrored * (1.0 + gain_slope_per_ua * mirrored);
+  endfunction
+
+  // series law of order n: 1/f^n = 1/F^n + 1/(k I)^n
+  function automatic real ring_period_ps(input real vctrl, input logic [2:0] code);
+    real drive, f_mhz;
+    drive = ring_k_mhz_per_ua * control_current(vctrl, $isunknown(code) ? 0 : int'(code));
+    f_mhz = ($pow(ring_fullon_mhz, -ring_order) + $pow(drive, -ring_order)) ** (-1.0 / ring_order);
+    return 1.0e6 / f_mhz;
+  endfunction
+
+  function automatic real at_least_zero(input real x);
+    return (x > 0.0) ? x : 0.0;
+  endfunction
+
+  // phase k is high while the ring position, in eighths, is within half a
+  // period after phase k's rise at mode * k eighths
+  function automatic logic [7:0] phases_at(input int at);
+    logic [7:0] result;
+    for (int k = 0; k < 8; k++)
+      result[k] = (((at - START_MODE * k) % 8 + 8) % 8) < 4;
+    return result;
+  endfunction
+
+  // parameter file
+
+  function automatic int set_parameter(input string name, input real value);
+    if (name == "vctrl_min_v") begin vctrl_min_v = value; return 0; end
+    if (name == "vctrl_max_v") begin vctrl_max_v = value; return 1; end
+    if (name == "floor_ua") begin floor_ua = value; return 2; end
+    if (name == "pmos_threshold_v") begin pmos_threshold_v = value; return 3; end
+    if (name == "pmos_slope_ua_per_v") begin pmos_slope_ua_per_v = value; return 4; end
+    if (name == "pmos_max_ua") begin pmos_max_ua = value; return 5; end
+    if (name == "pmos_knee_v") begin pmos_knee_v = value; return 6; end
+    if (name == "nmos_threshold_v") begin nmos_threshold_v = value; return 7; end
+    if (name == "nmos_slope_ua_per_v") begin nmos_slope_ua_per_v = value; return 8; end
+    if (name == "nmos_max_ua") begin nmos_max_ua = value; return 9; end
+    if (name == "nmos_knee_v") begin nmos_knee_v = value; return 10; end
+    if (name == "residual_threshold_v") begin residual_threshold_v = value; return 11; end
+    if (name == "residual_slope_ua_per_v") begin residual_slope_ua_per_v = value; return 12; end
+    if (name == "residual_knee_v") begin residual_knee_v = value; return 13; end
+    if (name == "gain_slope_per_ua") begin gain_slope_per_ua = value; return 14; end
+    if (name == "ring_fullon_mhz") begin ring_fullon_mhz = value; return 15; end
+    if (name == "ring_k_mhz_per_ua") begin ring_k_mhz_per_ua = value; return 16; end
+    if (name == "ring_order") begin ring_order = value; return 17; end
+    if (name == "pulse_delay_ps") begin pulse_delay_ps = value; return 18; end
+    if (name == "pulse_period_ps") begin pulse_period_ps = value; return 19; end
+    if (name == "start_delay_ps") begin start_delay_ps = value; return 20; end
+    for (int k = 1; k < 8; k++)
+      if (name == $sformatf("band_gain_%0d", k)) begin band_gain[k] = value; return 20 + k; end
+    for (int k = 0; k < 8; k++) begin
+      if (name == $sformatf("rise_offset_ps_%0d", k)) begin rise_offset_ps[k] = value; return 28 + k; end
+      if (name == $sformatf("width_ps_%0d", k)) begin width_ps[k] = value; return 36 + k; end
+    end
+    return -1;
+  endfunction
+
+  localparam int PARAMETER_COUNT = 44;
+
+  task automatic load_parameters;
+    string path, line, name;
+    real value;
+    int file, index, fields;
+    logic [PARAMETER_COUNT-1:0] seen;
+    if (!$value$plusargs("octophase_params=%s", path)) return;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "octophase_model: cannot open parameter file %s", path);
+    seen = '0;
+    while (!$feof(file)) begin
+      line = "";
+      if ($fgets(line, file) == 0) break;
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      fields = $sscanf(line, "%s %f", name, value);
+      index = (fields == 2) ? set_parameter(name, value) : -1;
+      if (index < 0 || seen[index])
+        $fatal(1, "octophase_model: %s: not a new parameter and its value: %s", path, line);
+      seen[index] = 1'b1;
+    end
+    $fclose(file);
+    if (!(&seen)) $fatal(1, "octophase_model: %s lacks %0d parameters", path, PARAMETER_COUNT - $countones(seen));
+  endtask
+
+  // ring
+
+  initial begin
+    load_parameters();
+    forever begin
+      wait (EN === 1'b1);
+      begin : running
+        #(start_delay_ps);
+        forever begin
+          wait (ring_stalled !== 1'b1);
+          #(ring_period_ps(VCTRL, BAND) / (START_MODE == 3 ? 8.0 * H3_SPEEDUP : 8.0));
+          if (ring_stalled !== 1'b1) begin
+            position = (position + 1) % 8;
+            phase = phases_at(position);
+          end
+        end
+      end
+    end
+  end
+
+  // EN low stops the ring in its preset state at once
+  always @(EN) if (EN !== 1'b1) begin
+    disable running;
+    position = 0;
+    phase = PRESET;
+  end
+
+  // pulse gates and taps
+  // Each gate sees phase k through its rising path and phase k + 5 through its
+  // falling path, whose delays carry the fitted offsets and widths. The falling
+  // path's delay holds the width's departure from an eighth of the period fixed.
+  for (genvar k = 0; k < 8; k++) begin : gate
+    always @(phase[k])
+      rise_input[k] <= #(at_least_zero(pulse_delay_ps + rise_offset_ps[k])) phase[k];
+    always @(phase[(k + 5) % 8])
+      fall_input[k] <= #(at_least_zero(pulse_delay_ps + rise_offset_ps[k] + width_ps[k] - pulse_period_ps / 8.0))
+        phase[(k + 5) % 8];
+  end
+
+  assign P = rise_input & fall_input;
+  assign CK = ~phase[0];
+  assign LATE = ~phase[2];
+
+endmodule
