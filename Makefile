@@ -6,7 +6,7 @@ SIGNOFF_PATH := PATH=$(abspath $(VENV))/bin:$$PATH
 JOBS ?= $(shell nproc)
 CORE_JOBS ?= 2
 
-.PHONY: test pytest layout rules signoff picture pulse930 mismatch-split mismatch-record crossings clean
+.PHONY: test pytest layout rules signoff picture pulse930 mismatch-split mismatch-record crossings model-sweep clean
 
 # the test command of CI
 test: pytest rules signoff
@@ -63,6 +63,12 @@ mismatch-record: layout $(VENV)/ready
 
 crossings: layout $(VENV)/ready
 	$(SIGNOFF_PATH) $(PYTHON) verify/crossings.py --jobs $(JOBS) --out build/crossings.md
+
+# the model bench at tt, then its model across the tuning range: build/model_sweep.csv and .md
+MODEL_PARAMS := build/signoff/octophase.sim.model/spec/model/tt/octophase_params.txt
+model-sweep: layout $(VENV)/ready
+	$(SIGNOFF_PATH) signoff sim signoff/octophase.toml model --corner tt
+	$(PYTHON) verify/model_sweep.py $(MODEL_PARAMS) --csv build/model_sweep.csv --table build/model_sweep.md
 
 clean:
 	rm -rf build

@@ -2,11 +2,11 @@
 
 // Real-number model of octophase. The starving current is the bias block's sum
 // (floor, PMOS leg, clipped NMOS leg and residual leg) times the band gain, and
-// the ring frequency follows from it by the series law of the ring. Eight ring
-// phases step one eighth of a period at a time, and P, CK and LATE are made
-// from them by the same gates as in the circuit, so the third-harmonic mode
-// needs no outputs of its own. Parameters of one corner are read at time 0
-// from +octophase_params=FILE, written by meas/model_bench.py.
+// sets the ring frequency through the ring's series law. Eight ring phases step
+// an eighth of a period at a time, and P, CK and LATE are made from them by the
+// same gates as in the circuit, so the third-harmonic mode needs no outputs of
+// its own. One corner's parameters are read at time 0 from the file given by
+// +octophase_params=FILE, which meas/model_bench.py writes.
 module octophase_model #(parameter int START_MODE = 1) (   // 1: fundamental; 3: third-harmonic mode, as a failed preset would leave it
   input  logic       EN,
   input  logic [2:0] BAND,
@@ -17,6 +17,8 @@ module octophase_model #(parameter int START_MODE = 1) (   // 1: fundamental; 3:
 );
 
   // preset: phases 0, 5, 6 and 7 high, an eighth of a period before phase 1 rises
+  // START_MODE = 3 stands for a preset that fails every time, so the ring holds
+  // a third-harmonic state while EN is low and restarts in that mode.
   localparam logic [7:0] PRESET = (START_MODE == 3) ? 8'b1010_0101 : 8'b1110_0001;
   localparam real H3_SPEEDUP = 3.0;
 
@@ -47,6 +49,7 @@ module octophase_model #(parameter int START_MODE = 1) (   // 1: fundamental; 3:
   real rise_offset_ps [0:7] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
   real width_ps [0:7] = '{134.4, 134.4, 134.4, 134.4, 134.4, 134.4, 134.4, 134.4};
 
+  // driven, not initialised, so that a release after a force returns it to 0
   logic ring_stalled;
   assign ring_stalled = 1'b0;
   logic [7:0] phase = PRESET;
@@ -58,7 +61,8 @@ module octophase_model #(parameter int START_MODE = 1) (   // 1: fundamental; 3:
 
   function automatic real soft_ramp(input real x, input real knee);
     real k;
-    k = (knee > 1e-9) ? knee : 1e-9;
+    k = (knee < 0.0) ? -knee : knee;
+    if (k < 1e-9) k = 1e-9;
     if (x / k > 40.0) return x;
     if (x / k < -40.0) return 0.0;
     return k * $ln(1.0 + $exp(x / k));
@@ -84,6 +88,8 @@ module octophase_model #(parameter int START_MODE = 1) (   // 1: fundamental; 3:
   endfunction
 
   // series law of order n: 1/f^n = 1/F^n + 1/(k I)^n
+  // The plain law (n = 1) missed the extracted ring by up to 8 % at tt, since
+  // the ring slows more sharply near F. The fit picks n for each corner.
   function automatic real ring_period_ps(input real vctrl, input logic [2:0] code);
     real drive, f_mhz;
     drive = ring_k_mhz_per_ua * control_current(vctrl, $isunknown(code) ? 0 : int'(code));
@@ -140,7 +146,7 @@ module octophase_model #(parameter int START_MODE = 1) (   // 1: fundamental; 3:
   localparam int PARAMETER_COUNT = 44;
 
   task automatic load_parameters;
-    string path, line, name;
+    string path, line, name, rest;
     real value;
     int file, index, fields;
     logic [PARAMETER_COUNT-1:0] seen;
@@ -152,7 +158,7 @@ module octophase_model #(parameter int START_MODE = 1) (   // 1: fundamental; 3:
       line = "";
       if ($fgets(line, file) == 0) break;
       if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
-      fields = $sscanf(line, "%s %f", name, value);
+      fields = $sscanf(line, "%s %f %s", name, value, rest);
       index = (fields == 2) ? set_parameter(name, value) : -1;
       if (index < 0 || seen[index])
         $fatal(1, "octophase_model: %s: not a new parameter and its value: %s", path, line);
@@ -172,11 +178,9 @@ module octophase_model #(parameter int START_MODE = 1) (   // 1: fundamental; 3:
         #(start_delay_ps);
         forever begin
           wait (ring_stalled !== 1'b1);
+          position = (position + 1) % 8;
+          phase = phases_at(position);
           #(ring_period_ps(VCTRL, BAND) / (START_MODE == 3 ? 8.0 * H3_SPEEDUP : 8.0));
-          if (ring_stalled !== 1'b1) begin
-            position = (position + 1) % 8;
-            phase = phases_at(position);
-          end
         end
       end
     end

@@ -86,6 +86,8 @@ The tests, as CI runs them: `make test` draws the core, runs pytest and our layo
 
 Records outside CI, each written under `build/` and copied into `doc/verification.md` with its commit: `make mismatch-split` (spacing and duty spread by device group), `make mismatch-record` (200 fixed seeds at tt) and `make crossings` (the shortest benches at the crossings of the specification's ranges). `make picture` redraws `doc/core_layout.png`.
 
+`make model-sweep` runs the `model` bench at tt and then that run's fitted real-number model in Icarus at 28 frequencies from 420 to 960 MHz, each at the band and VCTRL a tuning loop would pick. It writes the pulse timing to `build/model_sweep.csv` and the worst spacing and duty errors against frequency to `build/model_sweep.md`.
+
 ## Pins
 
 | Pin | Range | Function |
@@ -102,8 +104,9 @@ Records outside CI, each written under `build/` and copied into `doc/verificatio
 | Path | Content |
 |---|---|
 | `ip/` | the circuit, one block a file: `octophase` (top-level wiring), `bias`, `enable`, `core`, `delay_cell`, `nand2`, `outbuf` |
-| `benches/` | ngspice decks, one a bench, and the mixer loads they share |
-| `meas/` | measurement code the decks call (edge timing, band edges and coverage), the pulse plot and the results table |
+| `benches/` | ngspice decks, one a bench, the mixer loads they share, and the Icarus testbench of the model |
+| `rtl/` | `octophase_model.sv`, the real-number model, whose parameters the `model` bench fits at each corner |
+| `meas/` | measurement code the decks call (edge timing, band edges and coverage), the model fit and its bench, the pulse plot and the results table |
 | `tests/` | pytest tests of the measurement and layout-rule code on the synthetic cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `layout/` | the Magic script that draws the core, the picture script and our check of the latch-up tie distance and wide-metal spacing |
 | `verify/` | records outside CI: the mismatch split by device group, the 200-seed mismatch record and the corner crossings |

@@ -1,3 +1,3 @@
 # Test cases
 
-Every file here is generated, none is hand-edited. `make_cases.py` writes the `edges_*.csv` edge sets and the `wave_*.txt` records of the edge tests, and `make_tuning_cases.py` writes `wave_tune_*.txt` and `wave_kvco_*.txt`. Run either from this folder to rewrite its files.
+Every file here is generated, none is hand-edited. `make_cases.py` writes the `edges_*.csv` edge sets and the `wave_*.txt` records of the edge tests, `make_tuning_cases.py` writes `wave_tune_*.txt` and `wave_kvco_*.txt`, and `make_model_cases.py` writes the `model_*.txt` sweeps, parameter files and pulse records of the model tests. Run either from this folder to rewrite its files.
