@@ -22,32 +22,32 @@ module octophase_model #(parameter int START_MODE = 1) (   // 1: fundamental; 3:
   localparam logic [7:0] PRESET = (START_MODE == 3) ? 8'b1010_0101 : 8'b1110_0001;
   localparam real H3_SPEEDUP = 3.0;
 
-  // Defaults: the tt fit of a probe run on the drawn core, before the bench
-  // existed; the bench's own tt fit replaces them.
+  // Defaults: the tt fit of the model bench, signoff sim ... model --corner tt
+  // on commit 94d0201 (model.f_err_pct 1.805 there)
   real vctrl_min_v = 0.0;
   real vctrl_max_v = 1.2;
-  real floor_ua = 41.56928;
-  real pmos_threshold_v = -0.06676;
-  real pmos_slope_ua_per_v = 62.93375;
-  real pmos_max_ua = 61.82345;
-  real pmos_knee_v = 0.00535;
-  real nmos_threshold_v = 0.27352;
-  real nmos_slope_ua_per_v = 194.36212;
-  real nmos_max_ua = 62.19227;
-  real nmos_knee_v = 0.03882;
-  real residual_threshold_v = 0.60604;
-  real residual_slope_ua_per_v = 38.68026;
-  real residual_knee_v = 0.00779;
-  real band_gain [0:7] = '{1.0, 1.43182, 1.84743, 2.25135, 2.64495, 3.03102, 3.40957, 3.7816};
-  real gain_slope_per_ua = 0.00013;
-  real ring_fullon_mhz = 2087.185;
-  real ring_k_mhz_per_ua = 4.31036;
-  real ring_order = 1.68;
-  real pulse_delay_ps = 150.0;
-  real pulse_period_ps = 1075.0;
-  real start_delay_ps = 3000.0;
-  real rise_offset_ps [0:7] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
-  real width_ps [0:7] = '{134.4, 134.4, 134.4, 134.4, 134.4, 134.4, 134.4, 134.4};
+  real floor_ua = 45.2937;
+  real pmos_threshold_v = -0.00436913;
+  real pmos_slope_ua_per_v = 64.9035;
+  real pmos_max_ua = 59.608;
+  real pmos_knee_v = 0.0129327;
+  real nmos_threshold_v = 0.273756;
+  real nmos_slope_ua_per_v = 190.569;
+  real nmos_max_ua = 60.7323;
+  real nmos_knee_v = 0.0368805;
+  real residual_threshold_v = 0.60224;
+  real residual_slope_ua_per_v = 38.2742;
+  real residual_knee_v = 8.46954e-07;
+  real band_gain [0:7] = '{1.0, 1.43179, 1.84735, 2.25122, 2.64474, 3.03073, 3.40919, 3.78112};
+  real gain_slope_per_ua = 0.000134983;
+  real ring_fullon_mhz = 2144.94;
+  real ring_k_mhz_per_ua = 4.30016;
+  real ring_order = 1.61;
+  real pulse_delay_ps = 72.2235;
+  real pulse_period_ps = 1073.75;
+  real start_delay_ps = 4282.87;
+  real rise_offset_ps [0:7] = '{0.0, 1.45918, 1.53972, 1.57917, -1.00498, 0.671702, -0.150601, 1.0813};
+  real width_ps [0:7] = '{147.229, 146.046, 146.637, 145.792, 148.704, 147.666, 147.763, 145.559};
 
   // driven, not initialised, so that a release after a force returns it to 0
   logic ring_stalled;
