@@ -15,7 +15,7 @@ PMOS_THRESHOLD_STARTS = [-0.1, 0.1]
 NMOS_THRESHOLD_STARTS = [0.17, 0.25, 0.33]
 ORDER_GRID = np.linspace(0.5, 4.0, 351)
 
-# Bias parameters in the order of the fit vector; band_gain_0 is 1 by definition
+# Bias parameters in the order of the fit vector, band_gain_0 being 1 by definition
 LEG_NAMES = [
     "floor_ua",
     "pmos_threshold_v", "pmos_slope_ua_per_v", "pmos_max_ua", "pmos_knee_v",

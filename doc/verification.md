@@ -16,6 +16,7 @@ Corners are those of the locked limits: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 
 | noise | VCTRL trimmed to 600 MHz, slew of a ring node, `.noise` of one stage held at its switching point | `pn_1mhz_dbc`, an estimate | 3 ps |
 | ring_fullon | the product's `lo_path` (core, buffers, flip-flop loads) with its headers and footers at the rails | `f_fullon_mhz` | 1 ps |
 | pulse_top | band 7 at VCTRL = VDD - 0.2 V, the top of the tuning range, recorded after start-up | `f_top_mhz`, `outputs_ok`, `high_pct`, `spacing_err_deg`, `duty_err_pct` | 2 ps |
+| model | a `.dc` of the bias alone at every band code, eleven ring settings in one stepped transient, a recorded start at 930 MHz, then the fitted model in Icarus (see below) | `f_err_pct`, `bias_fit_err_pct`, `ring_fit_err_pct`, `fullon_fit_mhz`, `cpu_s` | 3 ps ring points, 2 ps pulse record |
 | rules (core) | our KLayout script on the drawn GDS, for the cell that the extracted netlist names | `tie_distance_um`, `wide_spacing_violations` | |
 
 A frequency is read from the last three whole periods of CK in each setting, all of them at least 2 ns after the setting began, and a setting that holds fewer than three such periods is an error. `tune` and `kvco` step their settings in one transient that pauses at each CK edge (`benches/steps.spice`): a setting is held until three periods that begin 2.5 ns after it differ by at most 0.2 % from first to last, or until 16 edges have come, and the next setting is applied where the run stands. The bias does not settle to 1 % in the 2 ns of the plan: in a `kvco` run at tt (band 5, extracted core) a period read 3 ns after a VCTRL step of 0.2 V was still 3.5 % slow, one read 5 ns after it 0.2 %. The trim of `pulse930` and `noise` reads its probes the same way in one transient, each probe's setting applied where the last one ended, and then starts the recorded run afresh at the setting found. Frequency is read at CK, a tap of ring node A1, because the pulse outputs are not meant to work far above 960 MHz and the upper bands reach 2 GHz at tt.
@@ -37,6 +38,52 @@ Spacing, duty and order come from the 50 % crossings of the loaded outputs, comp
 ## Phase noise estimate
 
 ngspice has no periodic noise analysis, so `noise` makes an estimate from `.noise`. It trims VCTRL to 600 MHz, reads the slew of ring node A1 at mid-rail, then holds one copy of the delay cell at its switching point (each main inverter's input tied to its output, starving currents from a second bias copy at the same setting). `.noise` with a current source at the stage output gives the noise current into that node, and `.ac` gives the node capacitance. A stage delay of T/8 integrates that current onto the node, so one transition has a jitter variance of S_i (T/8) / (2 (C slew)^2). Eight transitions make a period, and L(fm) = f^3 sigma_T^2 / fm^2. S_i is taken at 1 MHz, so flicker noise at the offset is counted as if it were white. In the CI run of commit 0d56472 at tt, with the extracted core, this gives -84.2 dBc/Hz (S_i 209 pA^2/Hz at 1 MHz and 22.3 pA^2/Hz at 100 MHz, C 27.9 fF, slew 3.57 V/ns, VCTRL 0.434 V in band 1), which misses the stretch row of -95 dBc/Hz. With the 100 MHz density alone it would read about 9.7 dB lower. The held stage is the schematic delay cell, so C, read from `.ac` on that copy, leaves out the 12 fF or so of drawn wiring on a ring node, which makes the estimate about 3 dB pessimistic on that count. The kit's rppd makes thermal noise in `.noise` (a 7.8 kohm rppd gave 11.34 nV/sqrt(Hz) against 11.37 from 4kTR), so the bias copy's resistors are counted.
+
+## The real-number model
+
+`rtl/octophase_model.sv` follows the circuit's equations. The starving current is the band gain times the sum of the bias legs,
+
+    I = G(code) S (1 + g G(code) S),    S = floor + PMOS leg + NMOS leg + residual leg,
+
+where each clipped leg is a ramp from its threshold at its own slope, bounded at its own maximum, and the residual leg is an unbounded ramp. The corners of every ramp are rounded over a fitted knee voltage, because the transistors turn on gradually and a sharp corner left errors of several percent near each threshold. The small term g is the output conductance of the band mirrors, which raises the gain of band 7 by about 5 % across the control range at tt. The current is that of one main footer on VBN with its drain held at half the supply, so it follows the master and the band DACs but not the ring's switching.
+
+The ring frequency comes from the series law in a form with one more parameter, 1/f^n = 1/F^n + 1/(k I)^n, where n = 1 is the plain law. On eight ring points of the extracted core at tt the plain law missed one point by 8 %, because the ring slows more sharply near its fully-on frequency F than the plain law allows, and the fitted order (about 1.6 at tt) brought every point within 0.4 %. F here is a fitted figure (2145 MHz at tt), not the `ring_fullon` bench.
+
+The eight ring phases step an eighth of a period at a time, each step at the period that VCTRL and BAND give at that moment. P, CK and LATE are made from the phases exactly as in the circuit: Pk is phase k AND phase k + 5, CK is the complement of phase 0, and LATE is the complement of phase 2. Each pulse gate sees its two phases through delays that carry the fitted rise offset and width of that output, so the widths keep their departure from an eighth of the period in picoseconds as the frequency moves. While EN is low the ring sits in its preset state, with P0 high as in the circuit. When EN rises the first step comes after the fitted start-up delay. With START_MODE = 3 the same rules run in the third-harmonic mode, phase k lagging 135k degrees at three times the fundamental frequency (that ratio is assumed, not fitted), and LATE is then high at every rising edge of CK. Forcing the internal `ring_stalled` to 1 freezes the ring where it stands, and a release lets it go on.
+
+| Port | Type | Function |
+|---|---|---|
+| EN | logic | high runs the ring, low holds the preset state |
+| BAND[2:0] | logic | band code |
+| VCTRL | real | control voltage in volts, clamped to the range of the bias sweep |
+| P[7:0] | logic | the eight pulses |
+| CK, LATE | logic | the taps of phases 0 and 2 that the order monitor samples |
+
+The parameters of one corner are read at time 0 from the file named by `+octophase_params=FILE`, one `name value` pair a line, and a missing, repeated, unknown or malformed entry stops the simulation. Without the plusarg the model uses the tt fit of the bench on commit 94d0201, which is typed into the source.
+
+### The model bench
+
+`meas/model_bench.py` is the command of the `model` bench and runs once a corner on the netlist that signoff gives, with the extracted core. It runs a `.dc` of the bias block alone from 0 V to VDD for every band code, with a copy of one main footer on VBN, and fits the bias parameters to those eight sweeps (at tt the worst error is 1.5 % at VDD and 0.7 % within the control range). It then runs one stepped transient through `benches/steps.spice` over eleven settings. Five of them, from band 0 at 30 % of the control range to band 7 at its top, fit F, k and n. The other six lie between them and are used only for the check. Every band has a setting in one group or the other.
+
+| Band | Share of the control range (0.2 V to VDD - 0.2 V) | Use | tt (MHz) |
+|---|---|---|---|
+| 0 | 0.3 | fit | 438.8 |
+| 1 | 0.25 | check | 557.6 |
+| 4 | 0.05 | check | 678.9 |
+| 0 | 0.8 | check | 668.0 |
+| 3 | 0.15 | fit | 684.6 |
+| 2 | 0.6 | fit | 1010.6 |
+| 2 | 0.95 | check | 1138.9 |
+| 6 | 0.3 | check | 1207.4 |
+| 7 | 0.4 | check | 1409.3 |
+| 5 | 0.85 | fit | 1486.9 |
+| 7 | 1.0 | fit | 1644.1 |
+
+The fitted model then picks the band and VCTRL for 930 MHz as a tuning loop would (the band whose control voltage for 930 MHz lies nearest mid-range), and a fresh transient from EN rising records P0 to P7 and CK at a 2 ps step for four periods after 10 ns. The rise offsets, widths, the delay of P0 behind CK and the start-up delay come from that record. The bench writes `octophase_params.txt` in its run folder, runs the model in Icarus (`benches/model_probe.sv`) at the six check settings, reads each frequency from the last three CK periods as `meas/tuning.py` does for the transistors, and prints the worst relative difference as `f_err_pct`. The run log lists every setting with both frequencies.
+
+At tt on commit 94d0201 the bench read `f_err_pct` 1.805 % against the limit of 3 %, the worst at band 4 near 0.24 V where the model is 1.8 % slow. The ring fit's own points were within about 0.5 %, and at the 930 MHz record the model was within 0.14 %. The run took 8.3 CPU-minutes, one ngspice at a time.
+
+Two things hold the figure above the aim of 1 %. The frequency at equal footer current depends on the band: the header's band gain at band 7 is up to 11 % higher than the footer's (at VCTRL 0 V, 4 % at VDD), so high bands at low VCTRL run faster than the footer alone predicts and band 0 near the top of its range slower. A current made of 0.8 of the footer and 0.2 of the header fitted the tt points better, but on ring points that the check does not use it was no better than the footer alone, so we kept the footer. The second is the bias itself, which drifts for longer than `benches/steps.spice` waits. In a long run at tt with the extracted core, band 0 at 0.68 V read 605.6 MHz 20 ns after EN and 601.7 MHz 44 ns after it, still falling, and band 5 at 0.24 V rose from 756.3 to 762.3 MHz between 9 and 25 ns after its step. The time constant is about 15 ns. We have not traced the node that sets it, and the floor's gate filter (about 10 ns) is one candidate. A setting that the 0.2 % rule takes as settled can therefore still be 1 % off, in the model's probes as in `tune` and `kvco`.
 
 ## The drawn core
 
