@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CORE_JOBS ?= 2
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: test pytest layout rules signoff ctrl-netlist picture pulse930 plots mismatch-split mismatch-record crossings clean
+.PHONY: test pytest layout rules signoff ctrl-netlist picture pulse930 plots mismatch-split mismatch-record crossings model-sweep clean
 
 # the test command of CI
 test: pytest rules signoff
@@ -85,6 +85,12 @@ mismatch-record: layout $(VENV)/ready
 
 crossings: layout $(VENV)/ready
 	$(SIGNOFF_PATH) $(PYTHON) verify/crossings.py --jobs $(JOBS) --out build/crossings.md
+
+# the model bench at tt, then its model across the tuning range: build/model_sweep.csv and .md
+MODEL_PARAMS := build/signoff/octophase.sim.model/spec/model/tt/octophase_params.txt
+model-sweep: layout $(VENV)/ready
+	$(SIGNOFF_PATH) signoff sim signoff/octophase.toml model --corner tt
+	$(PYTHON) verify/model_sweep.py $(MODEL_PARAMS) --csv build/model_sweep.csv --table build/model_sweep.md
 
 clean:
 	rm -rf build

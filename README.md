@@ -90,6 +90,8 @@ The tests, as CI runs them: `make test` draws the core, runs pytest and our layo
 
 Records outside CI, each written under `build/` and copied into `doc/verification.md` with its commit: `make mismatch-split` (spacing and duty spread by device group), `make mismatch-record` (200 fixed seeds at tt) and `make crossings` (the shortest benches at the crossings of the specification's ranges). `make picture` redraws `doc/core_layout.png`.
 
+`make model-sweep` runs the `model` bench at tt and then that run's fitted real-number model in Icarus at 28 frequencies from 420 to 960 MHz, each at the band and VCTRL a tuning loop would pick. It writes the pulse timing to `build/model_sweep.csv` and the worst spacing and duty errors against frequency to `build/model_sweep.md`.
+
 `make plots` draws the datasheet plots into `doc/`: frequency against VCTRL in every band at the four corners from the kvco runs of a whole `signoff run` (`KVCO_RUNS`), histograms of spacing and duty error over the mismatch record (`MISMATCH_RUNS`), and third- and fifth-harmonic rejection against frequency from the model's sweep table (`MODEL_SWEEP`). Each defaults to where its own run leaves it under `build/`, and a missing one stops the target.
 
 ## Pins
@@ -108,10 +110,10 @@ Records outside CI, each written under `build/` and copied into `doc/verificatio
 | Path | Content |
 |---|---|
 | `ip/` | the circuit, one block a file: `octophase` (top-level wiring), `bias`, `enable`, `core`, `delay_cell`, `nand2`, `outbuf` |
-| `rtl/` | the order monitor `octophase_ctrl` in SystemVerilog, and the real-number model of the whole block |
+| `benches/` | ngspice decks, one a bench, and the mixer loads they share. The Icarus testbenches of the order monitor and of the model, with the script that runs the monitor's |
+| `rtl/` | the order monitor `octophase_ctrl` and the real-number model `octophase_model`, whose parameters the `model` bench fits at each corner |
 | `flow/ctrl/` | the order monitor's stock-flow configuration, constraints and timing script, and the synthesis script and SPICE writer of its kit-cell netlist |
-| `benches/` | ngspice decks, one a bench, and the mixer loads they share. The order monitor's Icarus testbench and reset test, with the script that runs them |
-| `meas/` | measurement code the decks call (edge timing, band edges and coverage), the harmonic-rejection budget, the figures of the order monitor's bench and flow, the pulse plot, the datasheet plots and tables, and the results table |
+| `meas/` | measurement code the decks call (edge timing, band edges and coverage), the model fit and its bench, the harmonic-rejection budget, the figures of the order monitor's bench and flow, the pulse plot, the datasheet plots and tables, and the results table |
 | `tests/` | pytest tests of the measurement and layout-rule code on the synthetic cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `layout/` | the Magic script that draws the core, the picture script and our check of the latch-up tie distance and wide-metal spacing |
 | `verify/` | records outside CI: the mismatch split by device group, the 200-seed mismatch record and the corner crossings |

@@ -16,6 +16,7 @@ Corners are those of the locked limits: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 
 | noise | VCTRL trimmed to 600 MHz, slew of a ring node, `.noise` of one stage held at its switching point | `pn_1mhz_dbc`, an estimate | 3 ps |
 | ring_fullon | the product's `lo_path` (core, buffers, flip-flop loads) with its headers and footers at the rails | `f_fullon_mhz` | 1 ps |
 | pulse_top | band 7 at VCTRL = VDD - 0.2 V, the top of the tuning range, recorded after start-up | `f_top_mhz`, `outputs_ok`, `high_pct`, `spacing_err_deg`, `duty_err_pct` | 2 ps |
+| model | a `.dc` of the bias alone at every band code, eleven ring settings in one stepped transient, a recorded start at 930 MHz, then the fitted model in Icarus (see below) | `f_err_pct`, `bias_fit_err_pct`, `ring_fit_err_pct`, `fullon_fit_mhz`, `cpu_s` | 3 ps ring points, 2 ps pulse record |
 | ready | the top level with the order monitor (`ip/octophase_ready.spice`, the monitor synthesised to kit cells by `make ctrl-netlist`), every node at 0 V, EN rising at t = 0, band 7 at VDD - 0.2 V, or with `bottom = 1` band 0 at 0.2 V | `t_ready_ns`, `ready_falls`, `t_order_ns` | 3 ps |
 | bias | the bias alone, `.op` at every band code at VCTRL 0.2 V and VDD - 0.2 V, one main footer and one main header on VBN and VBP with their drains at half the supply | `dac_step_err_pct`, `gain7_low`, `gain7_top` | |
 | ctrl_bench | the order monitor's Icarus testbench around the real-number model and its reset test, on the RTL and on the kit-cell netlist | `failures`, `unknown_outputs` | |
@@ -71,6 +72,52 @@ The bias chain's part is that common noise. One main header and one main footer 
 `ctrl_flow` runs `flow/ctrl/run.sh`, the stock OpenROAD flow for ihp-sg13g2 on one thread with `CORNERS = slow fast`, then OpenSTA on the routed design with one Liberty corner loaded at a time. The constraints (`flow/ctrl/constraint.sdc`) clock CK at 2428.5 MHz (412 ps), the top of the range at fast_cold (band 7 at VDD - 0.2 V), which is the highest ring frequency of any corner. LATE arrives between T/4 and 3T/4 after the CK edge, and a 5 % derate applies early and late. EN is a false path, because it only rises while the ring is held in its preset state and CK stays still for the enable delay after it. The slow Liberty corner (1.08 V, 125 C) cannot close at that clock. There the sample flip-flop takes 0.38 ns from CLK to Q into its eight loads, the NOR gate 0.10 ns and the next flip-flop's setup 0.20 ns, and even a toggle flip-flop's own loop takes about 0.48 ns. LATE also misses hold by 0.089 ns at that corner behind the 0.33 ns of the clock tree. The ring itself reaches at most 1076 MHz at the slow corners. The row `logic_slack_slow` stays pending with its figure, and the attempts are in `doc/failures.md`.
 
 `make ctrl-netlist` writes the subcircuit `octophase_ctrl` (ports VDD, VSS, EN, CK, LATE, READY) of kit cells (sg13g2_dfrbpq_1, sg13g2_nor2b_1 and sg13g2_tiehi) from a synthesis with the typical Liberty. `flow/ctrl/spice_netlist.py` takes each cell's pin order from the kit's SPICE and adds the supplies, which Yosys's own SPICE writer leaves out. The `ready` bench runs it inside `ip/octophase_ready.spice`. The routed netlist of the flow puts a buffer on LATE and a clock buffer on CK, so the monitor's inputs there are not the flip-flop pins that `monitor_load` gives the other benches, though the loads are close.
+
+## The real-number model
+
+`rtl/octophase_model.sv` follows the circuit's equations. The starving current is the band gain times the sum of the bias legs,
+
+    I = G(code) S (1 + g G(code) S),    S = floor + PMOS leg + NMOS leg + residual leg,
+
+where each clipped leg is a ramp from its threshold at its own slope, bounded at its own maximum, and the residual leg is an unbounded ramp. The corners of every ramp are rounded over a fitted knee voltage, because the transistors turn on gradually and a sharp corner left errors of several percent near each threshold. The small term g is the output conductance of the band mirrors, which raises the gain of band 7 by about 5 % across the control range at tt. The current is that of one main footer on VBN with its drain held at half the supply, so it follows the master and the band DACs but not the ring's switching.
+
+The ring frequency comes from the series law in a form with one more parameter, 1/f^n = 1/F^n + 1/(k I)^n, where n = 1 is the plain law. On eight ring points of the extracted core at tt the plain law missed one point by 8 %, because the ring slows more sharply near its fully-on frequency F than the plain law allows, and the fitted order (about 1.6 at tt) brought every point within 0.4 %. F here is a fitted figure (2145 MHz at tt), not the `ring_fullon` bench.
+
+The eight ring phases step an eighth of a period at a time, each step at the period that VCTRL and BAND give at that moment. P, CK and LATE are made from the phases exactly as in the circuit: Pk is phase k AND phase k + 5, CK is the complement of phase 0, and LATE is the complement of phase 2. Each pulse gate sees its two phases through delays that carry the fitted rise offset and width of that output, so the widths keep their departure from an eighth of the period in picoseconds as the frequency moves. While EN is low the ring sits in its preset state, with P0 high as in the circuit. When EN rises the first step comes after the fitted start-up delay. With START_MODE = 3 the same rules run in the third-harmonic mode, phase k lagging 135k degrees at three times the fundamental frequency (that ratio is assumed, not fitted), and LATE is then high at every rising edge of CK. Forcing the internal `ring_stalled` to 1 freezes the ring where it stands, and a release lets it go on.
+
+| Port | Type | Function |
+|---|---|---|
+| EN | logic | high runs the ring, low holds the preset state |
+| BAND[2:0] | logic | band code |
+| VCTRL | real | control voltage in volts, clamped to the range of the bias sweep |
+| P[7:0] | logic | the eight pulses |
+| CK, LATE | logic | the taps of phases 0 and 2 that the order monitor samples |
+
+The parameters of one corner are read at time 0 from the file named by `+octophase_params=FILE`, one `name value` pair a line, and a missing, repeated, unknown or malformed entry stops the simulation. Without the plusarg the model uses the tt fit of the bench on commit 94d0201, which is typed into the source.
+
+### The model bench
+
+`meas/model_bench.py` is the command of the `model` bench and runs once a corner on the netlist that signoff gives, with the extracted core. It runs a `.dc` of the bias block alone from 0 V to VDD for every band code, with a copy of one main footer on VBN, and fits the bias parameters to those eight sweeps (at tt the worst error is 1.5 % at VDD and 0.7 % within the control range). It then runs one stepped transient through `benches/steps.spice` over eleven settings. Five of them, from band 0 at 30 % of the control range to band 7 at its top, fit F, k and n. The other six lie between them and are used only for the check. Every band has a setting in one group or the other.
+
+| Band | Share of the control range (0.2 V to VDD - 0.2 V) | Use | tt (MHz) |
+|---|---|---|---|
+| 0 | 0.3 | fit | 438.8 |
+| 1 | 0.25 | check | 557.6 |
+| 4 | 0.05 | check | 678.9 |
+| 0 | 0.8 | check | 668.0 |
+| 3 | 0.15 | fit | 684.6 |
+| 2 | 0.6 | fit | 1010.6 |
+| 2 | 0.95 | check | 1138.9 |
+| 6 | 0.3 | check | 1207.4 |
+| 7 | 0.4 | check | 1409.3 |
+| 5 | 0.85 | fit | 1486.9 |
+| 7 | 1.0 | fit | 1644.1 |
+
+The fitted model then picks the band and VCTRL for 930 MHz as a tuning loop would (the band whose control voltage for 930 MHz lies nearest mid-range), and a fresh transient from EN rising records P0 to P7 and CK at a 2 ps step for four periods after 10 ns. The rise offsets, widths, the delay of P0 behind CK and the start-up delay come from that record. The bench writes `octophase_params.txt` in its run folder, runs the model in Icarus (`benches/model_probe.sv`) at the six check settings, reads each frequency from the last three CK periods as `meas/tuning.py` does for the transistors, and prints the worst relative difference as `f_err_pct`. The run log lists every setting with both frequencies.
+
+At tt on commit 94d0201 the bench read `f_err_pct` 1.805 % against the limit of 3 %, the worst at band 4 near 0.24 V where the model is 1.8 % slow. The ring fit's own points were within about 0.5 %, and at the 930 MHz record the model was within 0.14 %. The run took 8.3 CPU-minutes, one ngspice at a time.
+
+Two things hold the figure above the aim of 1 %. The frequency at equal footer current depends on the band: the header's band gain at band 7 is up to 11 % higher than the footer's (at VCTRL 0 V, 4 % at VDD), so high bands at low VCTRL run faster than the footer alone predicts and band 0 near the top of its range slower. A current made of 0.8 of the footer and 0.2 of the header fitted the tt points better, but on ring points that the check does not use it was no better than the footer alone, so we kept the footer. The second is the bias itself, which drifts for longer than `benches/steps.spice` waits. In a long run at tt with the extracted core, band 0 at 0.68 V read 605.6 MHz 20 ns after EN and 601.7 MHz 44 ns after it, still falling, and band 5 at 0.24 V rose from 756.3 to 762.3 MHz between 9 and 25 ns after its step. The time constant is about 15 ns. We have not traced the node that sets it, and the floor's gate filter (about 10 ns) is one candidate. A setting that the 0.2 % rule takes as settled can therefore still be 1 % off, in the model's probes as in `tune` and `kvco`.
 
 ## The drawn core
 
