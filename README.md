@@ -1,6 +1,6 @@
 # octophase
 
-octophase is an eight-phase LO generator for the harmonic-reject mixer of a low-IF medical telemetry receiver, in IHP SG13G2 at 1.2 V. A latched, current-starved ring of four differential stages gives eight phases 45 degrees apart. Two tap inverters square each ring node, NAND gates cut each phase pair down to a 12.5 % pulse, and three-stage buffers drive the eight mixer switch gates. It tunes from 420 to 960 MHz with three band bits and a control voltage, which covers the 433 MHz and 902 to 928 MHz ISM bands and the 608 to 614 MHz WMTS band.
+octophase is an eight-phase LO generator for the harmonic-reject mixer of a low-IF medical telemetry receiver, in IHP SG13G2 at 1.2 V. A latched, current-starved ring of four differential stages gives eight phases 45 degrees apart. Two tap inverters square each ring node, NAND gates cut each phase pair down to a 12.5 % pulse, and three-stage buffers drive the eight mixer switch gates. It tunes from 420 to 960 MHz with three band bits and a control voltage, which covers the 433 MHz and 902 to 928 MHz ISM bands and the 608 to 614 MHz WMTS band. A small order monitor in SystemVerilog (`rtl/octophase_ctrl.sv`) raises READY once the phases run in order, and a real-number model (`rtl/octophase_model.sv`) stands in for the circuit in logic simulation and in records too long for CI.
 
 The whole block is hand-written SPICE on the kit's sg13_lv devices and rppd resistors, one block a file under `ip/`. The core (ring, starving devices, taps and NAND gates) is drawn by `layout/core.tcl` from Magic's own device generators for the kit, and every bench runs with that layout extracted in place of the core's schematic.
 
@@ -15,7 +15,7 @@ The whole block is hand-written SPICE on the kit's sg13_lv devices and rppd resi
                  VBP, VBN                  RUN, PRE
          +-----------v--------------------------v-----+
          | core                                       |
-         | 4 latched, starved delay stages (A1..B4)   |--> CK, LATE (order monitor, later)
+         | 4 latched, starved delay stages (A1..B4)   |--> CK, LATE --> ctrl --> READY
          | drawn in Magic, extracted in every bench   |
          | 2 tap inverters a node, 8 NAND2 gates      |
          +-----------+--------------------------------+
