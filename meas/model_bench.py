@@ -22,12 +22,12 @@ STEPS = os.path.join(ROOT, "benches", "steps.spice")
 # Settings as (band code, share of the control range from 0.2 V to VDD - 0.2 V,
 # used by the fit), in one stepped transient. The fit's points run from band 0
 # at 0.44 V (tt) to the top of band 7, and the check points lie between them,
-# every band having one or the other. They come roughly in order of rising
-# frequency, because the bias drifts for some 20 ns after a large step and a
-# reading that settle.spice takes as settled can still be 1 % off then.
+# every band having one or the other. They come in order of VCTRL, because the
+# bias drifts for some 20 ns after a large control step, and a reading that
+# settle.spice takes as settled can then still be 1 % off.
 SETTINGS = [
-    (0, 0.3, True), (1, 0.25, False), (4, 0.05, False), (0, 0.8, False), (3, 0.15, True), (2, 0.6, True),
-    (2, 0.95, False), (6, 0.3, False), (7, 0.4, False), (5, 0.85, True), (7, 1.0, True),
+    (4, 0.05, False), (3, 0.15, True), (1, 0.25, False), (0, 0.3, True), (6, 0.3, False), (7, 0.4, False),
+    (2, 0.6, True), (0, 0.8, False), (5, 0.85, True), (2, 0.95, False), (7, 1.0, True),
 ]
 PULSE_TARGET_MHZ = 930.0
 FOOTER_DRAIN = 0.5
