@@ -67,21 +67,21 @@ The parameters of one corner are read at time 0 from the file named by `+octopha
 
 | Band | Share of the control range (0.2 V to VDD - 0.2 V) | Use | tt (MHz) |
 |---|---|---|---|
-| 0 | 0.3 | fit | 438.8 |
-| 1 | 0.25 | check | 557.6 |
-| 4 | 0.05 | check | 678.9 |
+| 4 | 0.05 | check | 681.9 |
+| 3 | 0.15 | fit | 692.6 |
+| 1 | 0.25 | check | 558.8 |
+| 0 | 0.3 | fit | 438.1 |
+| 6 | 0.3 | check | 1213.5 |
+| 7 | 0.4 | check | 1414.7 |
+| 2 | 0.6 | fit | 1013.8 |
 | 0 | 0.8 | check | 668.0 |
-| 3 | 0.15 | fit | 684.6 |
-| 2 | 0.6 | fit | 1010.6 |
-| 2 | 0.95 | check | 1138.9 |
-| 6 | 0.3 | check | 1207.4 |
-| 7 | 0.4 | check | 1409.3 |
-| 5 | 0.85 | fit | 1486.9 |
-| 7 | 1.0 | fit | 1644.1 |
+| 5 | 0.85 | fit | 1482.5 |
+| 2 | 0.95 | check | 1133.7 |
+| 7 | 1.0 | fit | 1640.7 |
 
-The fitted model then picks the band and VCTRL for 930 MHz as a tuning loop would (the band whose control voltage for 930 MHz lies nearest mid-range), and a fresh transient from EN rising records P0 to P7 and CK at a 2 ps step for four periods after 10 ns. The rise offsets, widths, the delay of P0 behind CK and the start-up delay come from that record. The bench writes `octophase_params.txt` in its run folder, runs the model in Icarus (`benches/model_probe.sv`) at the six check settings, reads each frequency from the last three CK periods as `meas/tuning.py` does for the transistors, and prints the worst relative difference as `f_err_pct`. The run log lists every setting with both frequencies.
+The settings run in the order of the table, that is of VCTRL, so that every control step is small, since the bias drifts for some 20 ns after a large one (see below). The fitted model then picks the band and VCTRL for 930 MHz as a tuning loop would (the band whose control voltage for 930 MHz lies nearest mid-range), and a fresh transient from EN rising records P0 to P7 and CK at a 2 ps step for four periods after 10 ns. The rise offsets, widths, the delay of P0 behind CK and the start-up delay come from that record. The bench writes `octophase_params.txt` in its run folder, runs the model in Icarus (`benches/model_probe.sv`) at the six check settings, reads each frequency from the last three CK periods as `meas/tuning.py` does for the transistors, and prints the worst relative difference as `f_err_pct`. The run log lists every setting with both frequencies.
 
-At tt on commit 94d0201 the bench read `f_err_pct` 1.805 % against the limit of 3 %, the worst at band 4 near 0.24 V where the model is 1.8 % slow. The ring fit's own points were within about 0.5 %, and at the 930 MHz record the model was within 0.14 %. The run took 8.3 CPU-minutes, one ngspice at a time.
+At tt on commit b7a8950 the bench read `f_err_pct` 1.773 % against the limit of 3 %, the worst at band 4 near 0.24 V where the model is 1.8 % slow. The ring fit's own points were within 0.7 %, and at the 930 MHz record the model was within 0.71 %. The run took 8.0 CPU-minutes, one ngspice at a time. Before that commit the settings ran in order of their tt frequency. At tt that read 1.805 % in 8.3 CPU-minutes (commit 94d0201, whose fit gives the model's defaults), and at slow_cold 1.781 % (commit 4a1c5ae), the worst at band 2 near the top of its range (model 1.8 % slow), with the fit's own points within 1.2 % and the 930 MHz record within 0.95 %. At slow_cold the ring runs at about 0.55 times its tt frequency, so the same settings need more periods, and that run took 14.0 CPU-minutes, over the 10 that a corner should cost. The order of VCTRL has not been run at slow_cold.
 
 Two things hold the figure above the aim of 1 %. The frequency at equal footer current depends on the band: the header's band gain at band 7 is up to 11 % higher than the footer's (at VCTRL 0 V, 4 % at VDD), so high bands at low VCTRL run faster than the footer alone predicts and band 0 near the top of its range slower. A current made of 0.8 of the footer and 0.2 of the header fitted the tt points better, but on ring points that the check does not use it was no better than the footer alone, so we kept the footer. The second is the bias itself, which drifts for longer than `benches/steps.spice` waits. In a long run at tt with the extracted core, band 0 at 0.68 V read 605.6 MHz 20 ns after EN and 601.7 MHz 44 ns after it, still falling, and band 5 at 0.24 V rose from 756.3 to 762.3 MHz between 9 and 25 ns after its step. The time constant is about 15 ns. We have not traced the node that sets it, and the floor's gate filter (about 10 ns) is one candidate. A setting that the 0.2 % rule takes as settled can therefore still be 1 % off, in the model's probes as in `tune` and `kvco`.
 
