@@ -20,7 +20,7 @@ module octophase_model #(parameter int START_MODE = 1) (   // 1: fundamental; 3:
   // START_MODE = 3 stands for a preset that fails every time, so the ring holds
   // a third-harmonic state while EN is low and restarts in that mode.
   localparam logic [7:0] PRESET = (START_MODE == 3) ? 8'b1010_0101 : 8'b1110_0001;
-  localparam real H3_SPEEDUP = 3.0;
+  localparam real H3_SPEEDUP = 3.0;   // assumed, not fitted
 
   // Defaults: the tt fit of the model bench, signoff sim ... model --corner tt
   // on commit 94d0201 (model.f_err_pct 1.805 there)
@@ -89,7 +89,8 @@ module octophase_model #(parameter int START_MODE = 1) (   // 1: fundamental; 3:
 
   // series law of order n: 1/f^n = 1/F^n + 1/(k I)^n
   // The plain law (n = 1) missed the extracted ring by up to 8 % at tt, since
-  // the ring slows more sharply near F. The fit picks n for each corner.
+  // the ring slows more sharply near F. The fit picks n for each corner. An
+  // unknown band code runs as band 0.
   function automatic real ring_period_ps(input real vctrl, input logic [2:0] code);
     real drive, f_mhz;
     drive = ring_k_mhz_per_ua * control_current(vctrl, $isunknown(code) ? 0 : int'(code));
