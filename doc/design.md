@@ -27,7 +27,7 @@ Each delay cell (`ip/delay_cell.spice`) has two starved main inverters, driving 
 |---|---|---|---|---|---|---|---|---|
 | Ring node | A1 | B2 | A3 | B4 | B1 | A2 | B3 | A4 |
 
-The main PMOS is twice the NMOS, so the two pulls are about equal at the switching point, and the latch devices are sized at a quarter so that they hold A and B apart without stalling the ring. Headers are 0.2 um long and footers 0.4 um, the footers longer for matching at their low overdrive. Frequency follows 1/f = 1/F + 1/(k I), where F is the ring with its starving devices fully on (about 1.4 GHz at the slow corners) and I the starving current.
+The main PMOS is twice the NMOS, so the two pulls are about equal at the switching point, and the latch devices are sized at a quarter so that they hold A and B apart without stalling the ring. Headers are 0.2 um long and footers 0.4 um, the footers longer for matching at their low overdrive. Frequency follows roughly 1/f = 1/F + 1/(k I), where F is the ring with its starving devices fully on (about 1.4 GHz at the slow corners) and I the starving current. The extracted ring turns the corner between the two regimes more softly than that, and the real-number model fits 1/f^n = 1/F^n + 1/(k I)^n with n between about 1.6 and 1.75.
 
 While RUN is low, small PMOS pull-ups on A1, A2, B3 and A4 and NMOS pull-downs on the other four nodes hold the ring in one instant of the correct mode, with only stage 2 about to switch. Every node carries one of each, the unused ones as dummies, so all eight nodes see the same load.
 
@@ -61,4 +61,4 @@ Take 930 MHz at tt, where the trim of the 930 MHz bench picks band 1 and VCTRL o
 | residual leg | 19.4 uA |
 | sum | 139.3 uA |
 
-Band 1 has a gain of 1.5, so 209 uA reaches each master, and a ring footer at 1.25 times its master carries 274 uA in that .dc (a header 246 uA). VBN sits at 0.42 V and VBP at 0.61 V below the supply's 1.2 V. With F of about 2.2 GHz at tt, the series law puts k I at about 1.6 GHz for 930 MHz, so the ring is running at a bit under half its fully-on speed. A stage delay is T/8 = 134 ps, and that is the width the pulse gates cut. Raising VCTRL to its top of 1.0 V adds only 12 uA to the sum here, because both clipped legs are near their ends. The next band (code 2, gain 2) is the larger step, which is why the tuning curves of neighbouring bands overlap by a wide margin.
+Band 1 has a gain of 1.5, so 209 uA reaches each master, and a ring footer at 1.25 times its master carries 274 uA in that .dc (a header 246 uA). VBN sits at 0.42 V and VBP at 0.61 V below the supply's 1.2 V. With F of about 2.2 GHz at tt, the plain series law puts k I at about 1.6 GHz for 930 MHz, so the ring is running at a bit under half its fully-on speed. A stage delay is T/8 = 134 ps, and that is the width the pulse gates cut. Raising VCTRL to its top of 1.0 V adds only 12 uA to the sum here, because both clipped legs are near their ends. The next band (code 2, gain 2) is the larger step, which is why the tuning curves of neighbouring bands overlap by a wide margin.

@@ -50,7 +50,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Control level read mid-ramp.** The tuning measure took each setting's control voltage at its last sample, which can lie 20 mV into the next step. It now takes the median over the settled part.
 
-**Bias slower than its 2 ns settling budget.** The plan gives the bias 2 ns to settle to 1 % after a band or VCTRL step, and the stepped benches read frequency from 2 ns after each step. In a scratch `kvco` run at tt (band 5, extracted core) that held each setting for four edges from 2.5 ns after its step, a period ending 3 ns after the VCTRL step from 0.2 V to 0.4 V was 3.5 % slow against the settled 1050 MHz, one ending 4 ns after it 0.8 % slow, and the setting read 1038 MHz, 1.1 % low. The fixed schedule before it averaged six periods there and read 1047.5 MHz, but at the slow corners it held only about four periods. The benches now hold each setting until three periods agree within 0.2 % and read those (`benches/settle.spice`). The bias itself is unchanged; its settling is what the order monitor and a loop will see after a band step.
+**Bias slower than its 2 ns settling budget.** The plan gives the bias 2 ns to settle to 1 % after a band or VCTRL step, and the stepped benches read frequency from 2 ns after each step. In a scratch `kvco` run at tt (band 5, extracted core) that held each setting for four edges from 2.5 ns after its step, a period ending 3 ns after the VCTRL step from 0.2 V to 0.4 V was 3.5 % slow against the settled 1050 MHz, one ending 4 ns after it 0.8 % slow, and the setting read 1038 MHz, 1.1 % low. The fixed schedule before it averaged six periods there and read 1047.5 MHz, but at the slow corners it held only about four periods. The benches now hold each setting until three periods agree within 0.2 % and read those (`benches/settle.spice`). The bias itself is unchanged; its settling is what the order monitor and a loop will see after a band step. The model bench later found a slower tail as well. In a long hold at tt with the extracted core, band 0 at 0.68 V read 605.6 MHz 20 ns after EN and 601.7 MHz 44 ns after it, and band 5 at 0.24 V rose from 756.3 to 762.3 MHz between 9 and 25 ns after its step, a time constant of about 15 ns. Its node has not been traced (the floor's gate filter, about 10 ns, is one candidate), so a setting that the 0.2 % rule takes as settled can still be about 1 % off.
 
 **Trim stuck at the clip once its probes shared a run.** In the CI run of commit a1db012, the first with the probes in one transient, the trim gave up after 12 probes in tt sample 9 and on fast_cold at 1.08 V and 85 C. The band it picked could not reach 930 MHz, and the probes sat at the top of the control range reading 912 to 917 MHz (792 to 796 MHz at the fast, hot, low-supply point). The trim stepped the band only when two probes read exactly the same frequency, as fresh runs from t = 0 always had; probes in one run differ by a few tenths of a percent with their history, and on the flat top of a clipped band that noise sent the secant back and forth. It now steps the band as soon as a probe at an end of the control range falls short of the target on that side, or when two probes in a row have the same setting.
 
