@@ -126,7 +126,7 @@ corner named.
        at 960 MHz, and no slack or READY row checks that window.
      - medium
      - The order monitor's constraints clock CK at the highest ring frequency
-       of any corner (2428.5 MHz at fast_cold) with LATE changing at T/4 and
+       of any corner (2425.2 MHz at fast_cold) with LATE changing at T/4 and
        3T/4 after its edge, and the ``ready`` bench runs the top level with
        the monitor as kit cells at the top of band 7 at every corner. The
        slow Liberty corner misses by 0.29 ns at that clock, since no
@@ -175,9 +175,11 @@ corner named.
      - medium
      - The estimate adds the bias chain's common current noise, read on a
        header and a footer on the bias lines, as frequency modulation and
-       prints it apart from the stage's part. The copy chain's mirrors went
-       from 0.2 um to 0.4 um, which took the bias part from -76.7 to
-       -78.7 dBc/Hz without slowing start-up.
+       prints it apart from the stage's part. The NMOS copy diode and DAC
+       units went from 0.2 um to 0.4 um, which took the bias part from
+       -76.7 to -77.1 dBc/Hz without slowing the bias. Doing the same on
+       the PMOS side reached -78.7 dBc/Hz but slowed the bias after a
+       control step from 4.4 to 6.5 ns, so it was left out.
      - row ``phase_noise`` (stretch)
    * - C6
      - Over the mismatch samples only spacing was judged, and the spacing

@@ -49,4 +49,50 @@ READY changes only on the ring's own edges, so it does not detect a ring that ha
 
 The corners of every row are tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff, 1.32 V, -20 C), with the kit's resistor and capacitor corners named in the locked limits.
 
-RUN_SPECIFIC
+## Tuning
+
+The frequency rises with VCTRL in every band, and neighbouring bands overlap, so every frequency from 420 to 960 MHz is reached by some band within the control range at every corner. A receiver's loop would pick the band whose control voltage for its channel lies nearest mid-range. The band gain is (2 + code)/2 by design, and the DAC units' drain voltage trims it to a measured band 7 to band 0 ratio of 3.8 to 4.1.
+
+BAND_TABLE
+
+![Frequency against VCTRL in every band at the four corners](frequency_vs_vctrl.png)
+
+At the top of the range (band 7, VCTRL = VDD - 0.2 V) the NMOS leg's clip at three times IBIAS bounds the ring. TOP_SENTENCE
+
+## Results
+
+RESULTS_TEXT
+
+![The eight loaded pulses at 930 MHz, tt](pulses_tt.png)
+
+## Mismatch
+
+MISMATCH_TEXT
+
+![Spacing and duty error over the mismatch record](mismatch_histograms.png)
+
+## Harmonic rejection
+
+Each pulse's timing turns into harmonic leakage in the mixer. With ideal 1 : sqrt(2) : 1 weights and pulses spaced and sized exactly, the third and fifth harmonics cancel. One pulse late by 1 degree gives 39.6 dB of third-harmonic rejection, so the 35 dB stretch row allows about 1.7 degrees on one phase. The budget takes each pulse as a rectangle between its 50 % crossings.
+
+REJECTION_TEXT
+
+## Start-up and READY
+
+STARTUP_TEXT
+
+## Phase noise
+
+NOISE_TEXT
+
+## Layout
+
+The core (four delay cells, their starving devices, the taps and the eight pulse gates) is drawn from the kit's own device generators and measures 72.4 by 55.1 um. The four delay cells sit on a 2 by 2 grid with every ring link, the crossed one included, 38.2 um long, and the eight pulse gates sit in one row between the cell rows on matched routes. DRC is clean and LVS matches in the core's own sign-off configuration. Bias, enable, the output buffers and the order monitor are not drawn.
+
+![The drawn core](core_layout.png)
+
+## Open items
+
+These rows of the specification or of our own are not met, and stand in `signoff/pending` with their figures.
+
+OPEN_TABLE
