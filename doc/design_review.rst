@@ -177,7 +177,8 @@ corner named.
        header and a footer on the bias lines, as frequency modulation and
        prints it apart from the stage's part. The NMOS copy diode and DAC
        units went from 0.2 um to 0.4 um, which took the bias part from
-       -76.7 to -77.1 dBc/Hz without slowing the bias. Doing the same on
+       -76.7 to -77.1 dBc/Hz, while the bias still settles to 1 % within
+       4.4 ns of a control step on either side. Doing the same on
        the PMOS side reached -78.7 dBc/Hz but slowed the bias after a
        control step from 4.4 to 6.5 ns, so it was left out.
      - row ``phase_noise`` (stretch)

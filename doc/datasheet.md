@@ -75,7 +75,11 @@ MISMATCH_TEXT
 
 Each pulse's timing turns into harmonic leakage in the mixer. With ideal 1 : sqrt(2) : 1 weights and pulses spaced and sized exactly, the third and fifth harmonics cancel. One pulse late by 1 degree gives 39.6 dB of third-harmonic rejection, so the 35 dB stretch row allows about 1.7 degrees on one phase. The budget takes each pulse as a rectangle between its 50 % crossings.
 
-REJECTION_TEXT
+REJECTION_CORNERS
+
+Against frequency the model gives the nominal figure. It keeps each output's delay offset in picoseconds, so the same offsets cost more at the top of the range. The plot comes from `make model-sweep` on commit 61df251 (model fitted at tt, no mismatch).
+
+![Third- and fifth-harmonic rejection against frequency, model at tt](harmonic_rejection.png)
 
 ## Start-up and READY
 
@@ -83,7 +87,15 @@ STARTUP_TEXT
 
 ## Phase noise
 
-NOISE_TEXT
+ngspice has no periodic noise analysis, so phase noise is an estimate from `.noise`, at 1 MHz offset from 600 MHz at tt. It has two parts: the noise of one stage held at its switching point, turned into jitter by its node capacitance and slew, and the bias chain's current noise, which all eight stages share and which therefore modulates the frequency. The second part assumes the header and footer sides fully correlated and the frequency moving one for one with the current, so it is an upper bound.
+
+| Part | dBc/Hz |
+|---|---|
+| one stage's own noise | NOISE_STAGE |
+| bias chain, as frequency modulation | NOISE_BIAS |
+| total | NOISE_TOTAL |
+
+The stretch row of -95 dBc/Hz is not met. Most of the noise comes from the bias chain's flicker, and the injection locking to a reference that later work adds would take over the close-in noise.
 
 ## Layout
 

@@ -20,7 +20,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Boost kick on the floor.** Switching the boost disturbed IBIAS and with it the floor current. The floor gate now has an rppd and MOS-capacitor filter, and the copies turn off one gate delay before the boost sources.
 
-**Bias chain flicker left out of the noise estimate.** The noise bench held one stage at its trip point with header and footer in series, so noise common to both cancelled and the bias chain's flicker never reached the estimate. A header and a footer on the bias copy's lines read 7.4e-14 and 1.7e-13 per Hz of fractional current noise at 1 MHz, worth -76.7 dBc/Hz as frequency modulation, against -84.2 dBc/Hz from the stage. The bench now prints both parts. With every mirror of the copy chain (sum diodes, copies and DAC units) at 0.4 um and twice the width, the two probes read 5.0e-14 and 1.0e-13 and the bias part -78.7 dBc/Hz, but a bias-alone transient at tt (band 5, the ring's gate loads as real devices) then took 6.5 ns to settle to 1 % after a VCTRL step of 0.2 V, against 4.4 ns before, because the sum node carried four times the gate area. Only the NMOS side of the chain (the copy diode and the NMOS DAC units, which feed VBP) stayed at 0.4 um, which settles in the same 4.4 ns. That left 7.6e-14 and 1.5e-13 and a bias part of -77.1 dBc/Hz (`signoff sim` of noise at tt), so most of the header side's noise comes through the PMOS sum mirrors, which would need more area and slower settling.
+**Bias chain flicker left out of the noise estimate.** The noise bench held one stage at its trip point with header and footer in series, so noise common to both cancelled and the bias chain's flicker never reached the estimate. A header and a footer on the bias copy's lines read 7.4e-14 and 1.7e-13 per Hz of fractional current noise at 1 MHz, worth -76.7 dBc/Hz as frequency modulation, against -84.2 dBc/Hz from the stage. The bench now prints both parts. With every mirror of the copy chain (sum diodes, copies and DAC units) at 0.4 um and twice the width, the two probes read 5.0e-14 and 1.0e-13 and the bias part -78.7 dBc/Hz, but a bias-alone transient at tt (band 5, the ring's gate loads as real devices) then took 6.5 ns to settle to 1 % after a VCTRL step of 0.2 V, against 4.4 ns before, because the sum node carried four times the gate area. Only the NMOS side of the chain (the copy diode and the NMOS DAC units, which feed VBP) stayed at 0.4 um. With it the footer current still settles to 1 % in 4.4 ns after that step and the header current in 4.4 ns instead of 3.95 ns, so the slower side is as fast as before. The header current at band 5 rose from 278 to 298 uA there, since the longer units give the VBP side more band gain, and the top of the range at fast_cold moved from 2397 to 2425 MHz. That left 7.6e-14 and 1.5e-13 and a bias part of -77.1 dBc/Hz (`signoff sim` of noise at tt), so most of the header side's noise comes through the PMOS sum mirrors, which would need more area and slower settling.
 
 **Band gain short of (2 + code)/2.** A .dc of the bias alone reads a band 7 to band 0 ratio of 3.8 to 4.1 in the footer current over the corners, not 4.5, because each DAC unit sees less drain voltage as the master's gate rises. Coverage holds with it, and the real-number model carries each band's gain as fitted.
 

@@ -41,7 +41,7 @@ One degree late gives 39.55 dB for both harmonics. For small errors both are clo
 
 `signoff sim signoff/octophase.toml pulse930 --corner tt --samples 0` on commit 59f864e (extracted core, the other blocks schematic) gave `hr3_db` = 45.36 dB and `hr5_db` = 46.27 dB at tt, with a spacing error of 0.958 degree and a duty error of 1.249 % (band 1, VCTRL 0.906 V). The run that it makes at tt with 1.08 V and 85 C gave 45.55 and 47.04 dB.
 
-`meas/plot_rejection.py` plots both figures against frequency from the model's sweep table, for the datasheet (`make plots`). That table does not exist yet, so the plot has only been drawn from the synthetic table of the tests and is not in `doc/`.
+`meas/plot_rejection.py` plots both figures against frequency from the model's sweep table, for the datasheet (`make plots`). `make model-sweep` on commit 61df251 fitted the model at tt (`f_err_pct` 1.842 there) and swept it from 420 to 960 MHz. The rejection falls from 53.7 dB at 420 MHz to 47.0 dB at 960 MHz for the third harmonic, because the model keeps each output's fitted delay offset in picoseconds, so the same offsets are a larger share of a shorter period. That sweep carries the nominal offsets of one recorded run and no mismatch. Its pulse record (band 2 near 930 MHz, VCTRL about 0.54 V) also has wider pulses than `pulse930`'s trimmed setting: 151 to 154 ps in a 1081 ps period, a duty error of up to 1.8 % against 1.25 % in band 1 at 0.906 V. Whether the duty moves that much with the band at one frequency has not been run on the transistors, and it stands in `signoff/pending` as `duty_by_band`.
 
 ## Start-up order
 
