@@ -126,11 +126,11 @@ corner named.
        at 960 MHz, and no slack or READY row checks that window.
      - medium
      - The order monitor's constraints clock CK at the highest ring frequency
-       of any corner (2425.2 MHz at fast_cold) with LATE changing at T/4 and
+       of any corner (2397 MHz at fast_cold) with LATE changing at T/4 and
        3T/4 after its edge, and the ``ready`` bench runs the top level with
        the monitor as kit cells at the top of band 7 at every corner. The
        slow Liberty corner misses by 0.29 ns at that clock, since no
-       flip-flop that changes on every edge fits in 412 ps there.
+       flip-flop that changes on every edge fits in 417 ps there.
      - rows ``logic_slack_slow`` (pending), ``logic_slack_fast``,
        ``ready_top``, ``ready_bottom``, ``ready_held``
    * - C1
@@ -175,12 +175,10 @@ corner named.
      - medium
      - The estimate adds the bias chain's common current noise, read on a
        header and a footer on the bias lines, as frequency modulation and
-       prints it apart from the stage's part. The NMOS copy diode and DAC
-       units went from 0.2 um to 0.4 um, which took the bias part from
-       -76.7 to -77.1 dBc/Hz, while the bias still settles to 1 % within
-       4.4 ns of a control step on either side. Doing the same on
-       the PMOS side reached -78.7 dBc/Hz but slowed the bias after a
-       control step from 4.4 to 6.5 ns, so it was left out.
+       prints it apart from the stage's part (-76.7 of -76.0 dBc/Hz at tt).
+       Longer copy-chain mirrors lowered that part to -77.1 to -78.7 dBc/Hz
+       but slowed the bias after a control step or moved the duty past
+       1.5 %, so the bias keeps its sizes.
      - row ``phase_noise`` (stretch)
    * - C6
      - Over the mismatch samples only spacing was judged, and the spacing

@@ -77,7 +77,7 @@ XNRS nres_b run_on VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 XSUM sum sum VDD VDD sg13_lv_pmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u                     $ two DAC units, low VSG for the NMOS leg
 XSUMU sum run_on VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                      $ holds the DAC off
 XCP copy sum VDD VDD sg13_lv_pmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u                           $ one DAC unit, half the sum
-XCN copy copy VSS VSS sg13_lv_nmos w=3.2u l=0.4u as=1.088p ad=1.088p ps=7.08u pd=7.08u                      $ one NMOS DAC unit, L 0.4 for low flicker, the VBP side's noise is common to every stage
+XCN copy copy VSS VSS sg13_lv_nmos w=1.6u l=0.2u as=0.544p ad=0.544p ps=3.88u pd=3.88u                      $ one NMOS DAC unit
 XCNP copy run_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                       $ holds the NMOS DAC off
 
 * sum boost
@@ -87,34 +87,34 @@ XSUMB sum_b IBIAS VSS VSS sg13_lv_nmos w=12u l=0.3u ng=5 as=2.64p ad=2.64p ps=16
 XSUMBS sum boost sum_b VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                    $ switch
 XCPC copy_p sum VDD VDD sg13_lv_pmos w=12u l=0.2u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u                $ three more copies
 XCPCS copy boost_late_n copy_p VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ switch
-XCNC copy_n copy VSS VSS sg13_lv_nmos w=9.6u l=0.4u ng=3 as=2.304p ad=2.304p ps=15.68u pd=15.68u              $ three more copy diodes
+XCNC copy_n copy VSS VSS sg13_lv_nmos w=4.8u l=0.2u ng=3 as=1.152p ad=1.152p ps=7.84u pd=7.84u              $ three more copy diodes
 XCNCS copy boost copy_n VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                   $ switch
 
 * band DACs, gain (2 + code)/2
 XUP1 dacp_base sum VDD VDD sg13_lv_pmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u                     $ unit, half the band 0 current
 XUP2 dacp_base sum VDD VDD sg13_lv_pmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u                     $ as XUP1
-XUN1 dacn_base copy VSS VSS sg13_lv_nmos w=3.2u l=0.4u as=1.088p ad=1.088p ps=7.08u pd=7.08u                $ unit, half the band 0 current
-XUN2 dacn_base copy VSS VSS sg13_lv_nmos w=3.2u l=0.4u as=1.088p ad=1.088p ps=7.08u pd=7.08u                $ as XUN1
+XUN1 dacn_base copy VSS VSS sg13_lv_nmos w=1.6u l=0.2u as=0.544p ad=0.544p ps=3.88u pd=3.88u                $ unit, half the band 0 current
+XUN2 dacn_base copy VSS VSS sg13_lv_nmos w=1.6u l=0.2u as=0.544p ad=0.544p ps=3.88u pd=3.88u                $ as XUN1
 XSPBASE VBN run_n dacp_base VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u               $ 2 um per unit, always on while RUN is high
 XSNBASE VBP run_on dacn_base VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ 1 um per unit, always on while RUN is high
 XUP3 dacp_b0 sum VDD VDD sg13_lv_pmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u                       $ as XUP1
-XUN3 dacn_b0 copy VSS VSS sg13_lv_nmos w=3.2u l=0.4u as=1.088p ad=1.088p ps=7.08u pd=7.08u                  $ as XUN1
+XUN3 dacn_b0 copy VSS VSS sg13_lv_nmos w=1.6u l=0.2u as=0.544p ad=0.544p ps=3.88u pd=3.88u                  $ as XUN1
 XSPB0 VBN band0_n dacp_b0 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 $ 2 um per unit, BAND0
 XSNB0 VBP BAND0 dacn_b0 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                   $ 1 um per unit, BAND0
 XUP4 dacp_b1 sum VDD VDD sg13_lv_pmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u                       $ as XUP1
 XUP5 dacp_b1 sum VDD VDD sg13_lv_pmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u                       $ as XUP1
-XUN4 dacn_b1 copy VSS VSS sg13_lv_nmos w=3.2u l=0.4u as=1.088p ad=1.088p ps=7.08u pd=7.08u                  $ as XUN1
-XUN5 dacn_b1 copy VSS VSS sg13_lv_nmos w=3.2u l=0.4u as=1.088p ad=1.088p ps=7.08u pd=7.08u                  $ as XUN1
+XUN4 dacn_b1 copy VSS VSS sg13_lv_nmos w=1.6u l=0.2u as=0.544p ad=0.544p ps=3.88u pd=3.88u                  $ as XUN1
+XUN5 dacn_b1 copy VSS VSS sg13_lv_nmos w=1.6u l=0.2u as=0.544p ad=0.544p ps=3.88u pd=3.88u                  $ as XUN1
 XSPB1 VBN band1_n dacp_b1 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u                 $ 2 um per unit, BAND1
 XSNB1 VBP BAND1 dacn_b1 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                   $ 1 um per unit, BAND1
 XUP6 dacp_b2 sum VDD VDD sg13_lv_pmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u                       $ as XUP1
 XUP7 dacp_b2 sum VDD VDD sg13_lv_pmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u                       $ as XUP1
 XUP8 dacp_b2 sum VDD VDD sg13_lv_pmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u                       $ as XUP1
 XUP9 dacp_b2 sum VDD VDD sg13_lv_pmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u                       $ as XUP1
-XUN6 dacn_b2 copy VSS VSS sg13_lv_nmos w=3.2u l=0.4u as=1.088p ad=1.088p ps=7.08u pd=7.08u                  $ as XUN1
-XUN7 dacn_b2 copy VSS VSS sg13_lv_nmos w=3.2u l=0.4u as=1.088p ad=1.088p ps=7.08u pd=7.08u                  $ as XUN1
-XUN8 dacn_b2 copy VSS VSS sg13_lv_nmos w=3.2u l=0.4u as=1.088p ad=1.088p ps=7.08u pd=7.08u                  $ as XUN1
-XUN9 dacn_b2 copy VSS VSS sg13_lv_nmos w=3.2u l=0.4u as=1.088p ad=1.088p ps=7.08u pd=7.08u                  $ as XUN1
+XUN6 dacn_b2 copy VSS VSS sg13_lv_nmos w=1.6u l=0.2u as=0.544p ad=0.544p ps=3.88u pd=3.88u                  $ as XUN1
+XUN7 dacn_b2 copy VSS VSS sg13_lv_nmos w=1.6u l=0.2u as=0.544p ad=0.544p ps=3.88u pd=3.88u                  $ as XUN1
+XUN8 dacn_b2 copy VSS VSS sg13_lv_nmos w=1.6u l=0.2u as=0.544p ad=0.544p ps=3.88u pd=3.88u                  $ as XUN1
+XUN9 dacn_b2 copy VSS VSS sg13_lv_nmos w=1.6u l=0.2u as=0.544p ad=0.544p ps=3.88u pd=3.88u                  $ as XUN1
 XSPB2 VBN band2_n dacp_b2 VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u               $ 2 um per unit, BAND2
 XSNB2 VBP BAND2 dacn_b2 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u                   $ 1 um per unit, BAND2
 

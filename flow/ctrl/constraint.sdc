@@ -1,9 +1,9 @@
 # Order monitor: CK at the top of the tuning range
 current_design octophase_ctrl
 
-# 2425.2 MHz, band 7 at VCTRL = VDD - 0.2 V at fast_cold (pulse_top at that corner
-# with the bias of this commit, signoff sim)
-set clk_period 0.4123
+# 2397 MHz, band 7 at VCTRL = VDD - 0.2 V at fast_cold (pulse_top at that corner
+# in the CI run of commit 0d56472, whose bias this is)
+set clk_period 0.417
 create_clock -name CK -period $clk_period [get_ports CK]
 
 # LATE changes a quarter period either side of the sampling edge

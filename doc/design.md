@@ -15,7 +15,7 @@ The bias (`ip/bias.spice`) turns VCTRL, the band code and the 20 uA from IBIAS i
 
 The replica cancels the PMOS threshold, so the bottom of the range moves much less over the corners than a fixed reference would make it. The NMOS leg's clip bounds the top of the range, so a loop that parks VCTRL at its rail still gets eight working pulses.
 
-The sum drives a band DAC of unit mirrors. Two units are always on and BAND0, BAND1 and BAND2 add one, two and four, so the gain is (2 + code)/2, from 1 to 4.5. The PMOS units feed the VBN master and, through a copy diode, NMOS units feed the VBP master. The NMOS copy diode and DAC units are 0.4 um long, because the chain's flicker noise is common to all eight stages and becomes frequency noise of the whole ring. The PMOS mirrors on the sum node stay at 0.2 um, since longer ones slowed the bias after a control step. Each ring header and footer is 1.25 times its master. Measured DAC steps depart from their mean by 5 to 8 %, since the units see less drain voltage as the current grows.
+The sum drives a band DAC of unit mirrors. Two units are always on and BAND0, BAND1 and BAND2 add one, two and four, so the gain is (2 + code)/2, from 1 to 4.5. The PMOS units feed the VBN master and, through a copy diode, NMOS units feed the VBP master. The chain's flicker noise is common to all eight stages and becomes frequency noise of the whole ring, which sets most of the phase noise estimate. Longer mirrors lowered it, but on the sum node they slowed the bias after a control step and on the NMOS side they moved the duty, so the mirrors stay at 0.2 um. Each ring header and footer is 1.25 times its master. Measured DAC steps depart from their mean by 5 to 8 %, since the units see less drain voltage as the current grows.
 
 While RUN is low, VBP is pulled to VDD and VBN to VSS, so the ring is starved off. For about 3 ns after RUN rises, a timer (37 kohm into 0.1 pF of gate) switches in four more master copies and currents from IBIAS to match. The gate lines of sixteen headers and sixteen footers are heavy, and without this boost window they would slew for tens of nanoseconds at band 0.
 
@@ -61,4 +61,4 @@ Take 930 MHz at tt, where the trim of the 930 MHz bench picks band 1 and VCTRL o
 | residual leg | 19.3 uA |
 | sum | 138.5 uA |
 
-Band 1 has a gain of 1.5, so about 208 uA reaches each master. A ring footer is 1.25 times its master and carries 263 uA in that .dc, a header 244 uA, with their drains at 0.6 V. VBN sits at 0.41 V and VBP at 0.61 V. With F of about 2.2 GHz at tt, the plain series law puts k I at about 1.6 GHz for 930 MHz, so the ring is running at a bit under half its fully-on speed. A stage delay is T/8 = 134 ps, and that is the width the pulse gates cut. Raising VCTRL to its top of 1.0 V adds only about 6 uA to the sum here, because both clipped legs are near their ends. The next band (code 2, gain 2) is the larger step, which is why the tuning curves of neighbouring bands overlap by a wide margin.
+Band 1 has a gain of 1.5, so about 208 uA reaches each master. A ring footer is 1.25 times its master and carries 263 uA in that .dc, a header 228 uA, with their drains at 0.6 V. VBN sits at 0.41 V and VBP at 0.62 V. With F of about 2.2 GHz at tt, the plain series law puts k I at about 1.6 GHz for 930 MHz, so the ring is running at a bit under half its fully-on speed. A stage delay is T/8 = 134 ps, and that is the width the pulse gates cut. Raising VCTRL to its top of 1.0 V adds only about 6 uA to the sum here, because both clipped legs are near their ends. The next band (code 2, gain 2) is the larger step, which is why the tuning curves of neighbouring bands overlap by a wide margin.

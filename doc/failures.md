@@ -20,7 +20,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Boost kick on the floor.** Switching the boost disturbed IBIAS and with it the floor current. The floor gate now has an rppd and MOS-capacitor filter, and the copies turn off one gate delay before the boost sources.
 
-**Bias chain flicker left out of the noise estimate.** The noise bench held one stage at its trip point with header and footer in series, so noise common to both cancelled and the bias chain's flicker never reached the estimate. A header and a footer on the bias copy's lines read 7.4e-14 and 1.7e-13 per Hz of fractional current noise at 1 MHz, worth -76.7 dBc/Hz as frequency modulation, against -84.2 dBc/Hz from the stage. The bench now prints both parts. With every mirror of the copy chain (sum diodes, copies and DAC units) at 0.4 um and twice the width, the two probes read 5.0e-14 and 1.0e-13 and the bias part -78.7 dBc/Hz, but a bias-alone transient at tt (band 5, the ring's gate loads as real devices) then took 6.5 ns to settle to 1 % after a VCTRL step of 0.2 V, against 4.4 ns before, because the sum node carried four times the gate area. Only the NMOS side of the chain (the copy diode and the NMOS DAC units, which feed VBP) stayed at 0.4 um. With it the footer current still settles to 1 % in 4.4 ns after that step and the header current in 4.4 ns instead of 3.95 ns, so the slower side is as fast as before. The header current at band 5 rose from 278 to 298 uA there, since the longer units give the VBP side more band gain, and the top of the range at fast_cold moved from 2397 to 2425 MHz. That left 7.6e-14 and 1.5e-13 and a bias part of -77.1 dBc/Hz (`signoff sim` of noise at tt), so most of the header side's noise comes through the PMOS sum mirrors, which would need more area and slower settling.
+**Bias chain flicker left out of the noise estimate.** The noise bench held one stage at its trip point with header and footer in series, so noise common to both cancelled and the bias chain's flicker never reached the estimate. A header and a footer on the bias copy's lines read 7.4e-14 and 1.7e-13 per Hz of fractional current noise at 1 MHz, worth -76.7 dBc/Hz as frequency modulation, against -84.2 dBc/Hz from the stage. The bench now prints both parts. Two ways of lowering it were tried and undone. With every mirror of the copy chain (sum diodes, copies and DAC units) at 0.4 um and twice the width, the two probes read 5.0e-14 and 1.0e-13 and the bias part -78.7 dBc/Hz, but a bias-alone transient at tt (band 5, the ring's gate loads as real devices) then took 6.5 ns to settle to 1 % after a VCTRL step of 0.2 V, against 4.4 ns before, because the sum node carried four times the gate area. With only the NMOS side of the chain (the copy diode and the NMOS DAC units, which feed VBP) at 0.4 um, the footer side still settled in 4.4 ns and the header side in 4.4 ns instead of 3.95 ns, and the bias part read -77.1 dBc/Hz. But the longer NMOS units gave the VBP side about 7 % more current, which moved the balance of pull-up and pull-down in the ring, and in the CI run of commit 61df251 the duty error at 930 MHz read 1.67 % at tt and 1.55 % at fast_cold, over the 1.5 % of the row `duty`. The bias is back to its earlier sizes. Most of the header side's noise comes through the PMOS sum mirrors, and lowering it needs more gate area there and a faster way to settle it, or a ring that balances its duty by itself.
 
 **Band gain short of (2 + code)/2.** A .dc of the bias alone reads a band 7 to band 0 ratio of 3.8 to 4.1 in the footer current over the corners, not 4.5, because each DAC unit sees less drain voltage as the master's gate rises. Coverage holds with it, and the real-number model carries each band's gain as fitted.
 
@@ -93,7 +93,7 @@ The figures in this section come from scratch copies of the schematic with estim
 
 ## Order monitor
 
-**Slow-corner slack at the top of the range.** The monitor is timed with CK at the highest ring frequency of any corner, 2425.2 MHz (412 ps) at fast_cold, and at the kit's slow Liberty corner (1.08 V, 125 C) no flip-flop that changes on every CK edge fits in that period. A sample flip-flop followed by a saturating thermometer, one gate between stages and READY straight from a flip-flop, left -0.285 ns at 417 ps: the sample flip-flop takes 0.38 ns from CLK to Q into its eight loads, the NOR gate 0.10 ns and the next flip-flop's setup 0.20 ns. The kit's other flip-flops (sg13g2_dfrbpq_2, sg13g2_sdfrbpq) were slower than sg13g2_dfrbpq_1, and a second sample flip-flop to halve its load gained 12 ps. Even a toggle flip-flop's own loop, CLK to Q and setup with no gate, is about 0.48 ns at that corner. LATE also misses hold there by 0.089 ns behind the 0.33 ns of the clock tree, and the flow's hold repair added no buffer at either margin tried. The ring reaches at most 1076 MHz at the slow corners, so the row stays pending with its figure (-0.29 ns at 412 ps).
+**Slow-corner slack at the top of the range.** The monitor is timed with CK at the highest ring frequency of any corner, 2397 MHz (417 ps) at fast_cold, and at the kit's slow Liberty corner (1.08 V, 125 C) no flip-flop that changes on every CK edge fits in that period. A sample flip-flop followed by a saturating thermometer, one gate between stages and READY straight from a flip-flop, left -0.285 ns at 417 ps: the sample flip-flop takes 0.38 ns from CLK to Q into its eight loads, the NOR gate 0.10 ns and the next flip-flop's setup 0.20 ns. The kit's other flip-flops (sg13g2_dfrbpq_2, sg13g2_sdfrbpq) were slower than sg13g2_dfrbpq_1, and a second sample flip-flop to halve its load gained 12 ps. Even a toggle flip-flop's own loop, CLK to Q and setup with no gate, is about 0.48 ns at that corner. LATE also misses hold there by 0.089 ns behind the 0.33 ns of the clock tree, and the flow's hold repair added no buffer at either margin tried. The ring reaches at most 1076 MHz at the slow corners, so the row stays pending with its figure (-0.29 ns at 417 ps).
 
 ## Layout
 

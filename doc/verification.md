@@ -63,13 +63,13 @@ The stage's own part holds one copy of the delay cell at its switching point (ea
 
 The bias chain's part is that common noise. One main header and one main footer on the bias copy's lines, their drains held at half the supply, give the fractional current noise S_I/I^2 at 1 MHz on each side. The chain is shared by all eight stages, so it moves the frequency: L(fm) = f^2 S_y / (2 fm^2), with S_y the square of the mean of the two sides' root densities. That takes the two sides as fully correlated and the frequency as moving one for one with the current, where the series law gives 1 - f/F, so this part is an upper bound. It also counts the probe devices' own noise, which the stage part counts too.
 
-`signoff sim signoff/octophase.toml noise --corner tt` on the design of this commit (extracted core, the other blocks schematic) gave -84.5 dBc/Hz for the stage (S_i 208 pA^2/Hz at 1 MHz, C 28.1 fF, slew 3.66 V/ns, VCTRL 0.419 V in band 1) and -77.1 dBc/Hz for the bias chain (S_I/I^2 of 7.6e-14 on the footer side and 1.5e-13 on the header side), -76.3 dBc/Hz in all. That misses the stretch row of -95 dBc/Hz. Longer mirrors on the PMOS side of the chain would take the bias part to about -78.7 dBc/Hz, but they slowed the bias after a control step (`doc/failures.md`). The held stage is the schematic delay cell, so C leaves out the 12 fF or so of drawn wiring on a ring node, which makes the stage part about 3 dB pessimistic on that count. The kit's rppd makes thermal noise in `.noise` (a 7.8 kohm rppd gave 11.34 nV/sqrt(Hz) against 11.37 from 4kTR), so the bias copy's resistors are counted.
+`signoff sim signoff/octophase.toml noise --corner tt` on commit c4e36bb's bench with the bias of this commit (extracted core, the other blocks schematic) gave -84.2 dBc/Hz for the stage (S_i 209 pA^2/Hz at 1 MHz, C 27.9 fF, slew 3.57 V/ns, VCTRL 0.434 V in band 1) and -76.7 dBc/Hz for the bias chain (S_I/I^2 of 7.4e-14 on the footer side and 1.7e-13 on the header side), -76.0 dBc/Hz in all. That misses the stretch row of -95 dBc/Hz. Longer mirrors in the bias chain lowered the bias part to between -77.1 and -78.7 dBc/Hz but slowed the bias or moved the duty, and were undone (`doc/failures.md`). The held stage is the schematic delay cell, so C leaves out the 12 fF or so of drawn wiring on a ring node, which makes the stage part about 3 dB pessimistic on that count. The kit's rppd makes thermal noise in `.noise` (a 7.8 kohm rppd gave 11.34 nV/sqrt(Hz) against 11.37 from 4kTR), so the bias copy's resistors are counted.
 
 ## Order monitor
 
 `ctrl_bench` runs the testbench `benches/ctrl_bench.sv` and the reset test `benches/ctrl_reset.sv` in Icarus around the real-number model of the ring (`rtl/octophase_model.sv`), once on the RTL and once on the Yosys netlist of kit cells with the kit's Verilog models. Icarus cannot read those models' specify blocks, so the bench simulates a copy without them. The testbench covers a start at the bottom (band 0, VCTRL 0.2 V) and at the top of the range (band 7, VCTRL VDD - 0.2 V), a second model held in the third-harmonic mode that must never set READY, single and double high samples injected on LATE, EN toggled while running and while counting, and a ring frozen by forcing the model's `ring_stalled`, with READY high, with READY low and with EN falling during the stall. It counts failed checks, and the reset test counts every look at READY that finds X or Z once EN has been low. The planted fault `tests/faults/ctrl_seven_samples.patch` takes READY from the seventh stage, and gave 30 failed checks against none on the clean design when run by hand.
 
-`ctrl_flow` runs `flow/ctrl/run.sh`, the stock OpenROAD flow for ihp-sg13g2 on one thread with `CORNERS = slow fast`, then OpenSTA on the routed design with one Liberty corner loaded at a time. The constraints (`flow/ctrl/constraint.sdc`) clock CK at 2425.2 MHz (412 ps), the top of the range at fast_cold (band 7 at VDD - 0.2 V), which is the highest ring frequency of any corner. LATE arrives between T/4 and 3T/4 after the CK edge, and a 5 % derate applies early and late. EN is a false path, because it only rises while the ring is held in its preset state and CK stays still for the enable delay after it. The slow Liberty corner (1.08 V, 125 C) cannot close at that clock. There the sample flip-flop takes 0.38 ns from CLK to Q into its eight loads, the NOR gate 0.10 ns and the next flip-flop's setup 0.20 ns, and even a toggle flip-flop's own loop takes about 0.48 ns. LATE also misses hold by 0.089 ns at that corner behind the 0.33 ns of the clock tree. The ring itself reaches at most 1076 MHz at the slow corners. The row `logic_slack_slow` stays pending with its figure, and the attempts are in `doc/failures.md`.
+`ctrl_flow` runs `flow/ctrl/run.sh`, the stock OpenROAD flow for ihp-sg13g2 on one thread with `CORNERS = slow fast`, then OpenSTA on the routed design with one Liberty corner loaded at a time. The constraints (`flow/ctrl/constraint.sdc`) clock CK at 2397 MHz (417 ps), the top of the range at fast_cold (band 7 at VDD - 0.2 V), which is the highest ring frequency of any corner. LATE arrives between T/4 and 3T/4 after the CK edge, and a 5 % derate applies early and late. EN is a false path, because it only rises while the ring is held in its preset state and CK stays still for the enable delay after it. The slow Liberty corner (1.08 V, 125 C) cannot close at that clock. There the sample flip-flop takes 0.38 ns from CLK to Q into its eight loads, the NOR gate 0.10 ns and the next flip-flop's setup 0.20 ns, and even a toggle flip-flop's own loop takes about 0.48 ns. LATE also misses hold by 0.089 ns at that corner behind the 0.33 ns of the clock tree. The ring itself reaches at most 1076 MHz at the slow corners. The row `logic_slack_slow` stays pending with its figure, and the attempts are in `doc/failures.md`.
 
 `make ctrl-netlist` writes the subcircuit `octophase_ctrl` (ports VDD, VSS, EN, CK, LATE, READY) of kit cells (sg13g2_dfrbpq_1, sg13g2_nor2b_1 and sg13g2_tiehi) from a synthesis with the typical Liberty. `flow/ctrl/spice_netlist.py` takes each cell's pin order from the kit's SPICE and adds the supplies, which Yosys's own SPICE writer leaves out. The `ready` bench runs it inside `ip/octophase_ready.spice`. The routed netlist of the flow puts a buffer on LATE and a clock buffer on CK, so the monitor's inputs there are not the flip-flop pins that `monitor_load` gives the other benches, though the loads are close.
 
