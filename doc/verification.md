@@ -192,19 +192,24 @@ What the table shows:
 
 ## Run time
 
-We measured the whole CI on a clean clone of commit 0d56472 with an empty HOME, on this machine (8 CPUs). `signoff/octophase.toml` ran eight ngspice runs at a time and `signoff/core.toml` two beside it. It took 52.0 minutes of wall time, against the aim of 30, so `ci_time` stands in `signoff/pending`. The table gives each bench's time, taken as the sum over its runs of the time from writing the deck to its last output file. Up to ten runs shared eight CPUs, so these times include contention and are longer than the same run alone. The planted faults and the layout checks are not in the table. The run before it, of commit 3d3edba with fixed schedules in `tune` and `kvco` and a fresh run for every trim probe, took 58.3 minutes and 433 CPU-minutes by the same count.
+We measured the whole CI on a clean clone of commit 61df251 with an empty HOME, on this machine (8 CPUs). `signoff/octophase.toml` ran eight runs at a time and `signoff/core.toml` two beside it, and for part of the time a niced `make model-sweep` ran as well. It took 80.2 minutes of wall time and 542 CPU-minutes by the count below, against the aim of 30 minutes, so `ci_time` stands in `signoff/pending`. The table gives each bench's time, taken as the sum over its runs of the time from writing the deck (or the command's first log) to its last output file. Up to ten runs shared eight CPUs, so these times include contention. The planted faults and the layout checks are not in the table. The earlier run of commit 0d56472, before the model, the order monitor and the READY and bias benches, took 52.0 minutes and 374 CPU-minutes by the same count.
 
-| Configuration | Bench | Runs | Sum of run times (min) | Longest run (min) | Commit 3d3edba (min) |
+| Configuration | Bench | Runs | Sum of run times (min) | Longest run (min) | Commit 0d56472 (min) |
 |---|---|---|---|---|---|
-| octophase | kvco | 32 (8 bands x 4 corners) | 125.5 | 7.0 | 149.7 |
-| octophase | pulse930 | 25 (4 corners, 20 mismatch samples, the fast, hot, low-supply point) | 101.9 | 5.4 | 144.5 |
-| octophase | tune | 4 | 63.3 | 19.4 | 60.7 |
-| octophase | start_forced | 4 | 30.5 | 8.3 | 22.4 |
-| octophase | start_discharged | 4 | 19.6 | 5.6 | 15.6 |
-| octophase | pulse_top | 4 | 6.1 | 1.6 | 4.9 |
-| octophase | noise | 1 | 3.4 | 3.4 | 4.4 |
-| octophase | ring_fullon | 2 | 2.6 | 1.3 | 2.1 |
-| core | pulse930 | 4 | 21.5 | 6.0 | 28.2 |
-| all | | 80 | 374.4 | | 432.6 |
+| octophase | kvco | 32 (8 bands x 4 corners) | 146.3 | 7.8 | 125.5 |
+| octophase | pulse930 | 25 (4 corners, 20 mismatch samples, the fast, hot, low-supply point) | 130.6 | 7.0 | 101.9 |
+| octophase | tune | 4 | 72.0 | 23.1 | 63.3 |
+| octophase | model | 4 | 51.5 | 15.2 | |
+| octophase | start_forced | 4 | 39.6 | 10.5 | 30.5 |
+| octophase | ready | 5 (4 corners at the top, slow_cold at the bottom) | 32.1 | 14.4 | |
+| octophase | start_discharged | 4 | 25.8 | 7.0 | 19.6 |
+| octophase | pulse_top | 4 | 7.7 | 2.1 | 6.1 |
+| octophase | noise | 1 | 5.5 | 5.5 | 3.4 |
+| octophase | ring_fullon | 2 | 3.9 | 2.0 | 2.6 |
+| octophase | ctrl_flow | 1 | 1.3 | 1.3 | |
+| octophase | bias | 4 | 0.4 | 0.1 | |
+| octophase | ctrl_bench | 1 | 0.0 | 0.0 | |
+| core | pulse930 | 4 | 25.2 | 7.5 | 21.5 |
+| all | | 95 | 541.9 | | 374.4 |
 
 Holding each setting only until it settles saved most in `kvco` and the trim, where tt and fast_cold run well above the slowest corner's frequencies. It saved nothing in `tune`: at slow_cold its settings wait for the bias to settle after each band step (264 ns simulated there, against 218 ns for the fixed schedule that did not wait). The start-up decks are the same in both runs, so their times differ only by what ran beside them. kvco and the pulse930 runs still take well over half. The earlier run of commit 52cabbf, on the schematic, took 36.8 minutes and 274 CPU-minutes; the first full run, on commit 04d08a0, failed because the 32 ns record of `start_forced` at slow_cold held 23 ordered edges after order began, one short of the 24 that decide it, and the start-up records are now 40 ns long. The run of commit a1db012 failed in two trim searches (`doc/failures.md`).
