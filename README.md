@@ -27,7 +27,7 @@ The whole block is hand-written SPICE on the kit's sg13_lv devices and rppd resi
 
 The last whole CI run was of commit 61df251, on a clean clone with an empty HOME: one `signoff run` of each configuration, each column at its corner. In both configurations the core (ring, starving devices, taps and pulse gates) is the netlist that Magic extracts from `layout/core.tcl`'s layout, capacitance only, and bias, enable, buffers, the flip-flop loads and the order monitor's kit cells are schematic. signoff calls such a row "schematic" because not every block is extracted, "layout" in the core configuration, where every block is, and "configured" for the logic's own commands. The cells of `monotonic` hold all eight bands, and those of `spacing_mismatch`, `duty_mismatch`, `function_mismatch` and `hd3_rejection` the 20 fixed-seed samples at tt. `function_fast_hot_low` and `duty_fast_hot_low` run on fast_cold at 1.08 V and 85 C, and `ready_bottom` at band 0 and 0.2 V. The tables are printed by `meas/results_table.py` from each run's `values.csv`.
 
-That run ended SIGNOFF PASS for `core.toml` and SIGNOFF FAIL for `octophase.toml`. Beyond the rows in `signoff/pending`, `duty` missed at tt (1.67 %) and fast_cold (1.55 %), and `duty_fast_hot_low` read 1.74 %. In that commit the bias ran its NMOS copy chain at 0.4 um to lower its flicker noise, which gave the VBP side about 7 % more current and moved the balance of the ring (`doc/failures.md`). This commit returns the bias to its sizes of commit 0d56472, whose CI run met those rows, so the circuit is again the one of that run. `signoff sim` of `pulse930` on this commit reads a duty error of 1.249 % at tt, 1.191 % at fast_cold and 1.335 % at fast_cold with 1.08 V and 85 C, as the run of 0d56472 did, and `pulse_top` at fast_cold runs at 2397 MHz. The whole CI has not been run on this commit, and the figures below are those of 61df251.
+That run ended SIGNOFF PASS for `core.toml` and SIGNOFF FAIL for `octophase.toml`. Beyond the rows in `signoff/pending`, `duty` missed at tt (1.67 %) and fast_cold (1.55 %), and `duty_fast_hot_low` read 1.74 %. In that commit the bias ran its NMOS copy chain at 0.4 um to lower its flicker noise, which gave the VBP side about 7 % more current and moved the balance of the ring (`doc/failures.md`). This commit returns the bias to its sizes of commit 0d56472, whose CI run met those rows, so the circuit is again the one of that run. `signoff sim` of `pulse930` on this commit reads a duty error of 1.249 % at tt, 1.191 % at fast_cold and 1.335 % at fast_cold with 1.08 V and 85 C, as the run of 0d56472 did, and `pulse_top` at fast_cold runs at 2397 MHz. The model bench at fast_cold, the corner where it came closest to its 3 % limit, reads 2.82 % on this commit (2.92 % in the run of 61df251), and READY at the top of the range at slow_hot rises 15.8 ns after EN. The whole CI has not been run on this commit, and the figures below are those of 61df251.
 
 `signoff/octophase.toml`, every row (CI run of 61df251):
 
