@@ -3,7 +3,6 @@
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "meas"))
 
 import edges  # noqa: E402
+import runs  # noqa: E402
 
 CONFIG = "signoff/octophase.toml"
 BENCH = "pulse930"
@@ -52,26 +52,17 @@ def failed_sample(name, outputs_ok, note, post_fails=False):
 
 def periods_of(root):
     """Periods that the bench's post command measures."""
-    with open(root / CONFIG, "rb") as file:
-        config = tomllib.load(file)
-    for bench in config.get("bench", []):
-        if bench.get("name") == BENCH:
-            found = re.search(r"--periods\s+(\d+)", bench.get("post", ""))
-            if not found:
-                raise RunError(f"{CONFIG}: the post command of {BENCH} names no --periods")
-            return int(found[1])
-    raise RunError(f"{CONFIG}: no bench {BENCH}")
+    try:
+        return runs.post_periods(BENCH, Path(root) / CONFIG)
+    except runs.RecordError as error:
+        raise RunError(str(error)) from None
 
 
 def supply_of(folder):
     try:
-        deck = (folder / "run.sp").read_text()
-    except OSError as error:
-        raise RunError(f"{folder}: no deck: {error}") from None
-    found = re.search(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", deck)
-    if not found:
-        raise RunError(f"{folder / 'run.sp'}: no .param vdd line")
-    return float(found[1])
+        return runs.supply(folder)
+    except runs.RecordError as error:
+        raise RunError(str(error)) from None
 
 
 # Runs
