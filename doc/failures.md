@@ -54,6 +54,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Trim stuck at the clip once its probes shared a run.** In the CI run of commit a1db012, the first with the probes in one transient, the trim gave up after 12 probes in tt sample 9 and on fast_cold at 1.08 V and 85 C. The band it picked could not reach 930 MHz, and the probes sat at the top of the control range reading 912 to 917 MHz (792 to 796 MHz at the fast, hot, low-supply point). The trim stepped the band only when two probes read exactly the same frequency, as fresh runs from t = 0 always had; probes in one run differ by a few tenths of a percent with their history, and on the flat top of a clipped band that noise sent the secant back and forth. It now steps the band as soon as a probe at an end of the control range falls short of the target on that side, or when two probes in a row have the same setting.
 
+**Bias bench figures lost between analyses.** The first `bias` deck made its loop vectors after an `op`, so each belonged to that analysis's plot and was gone after the next one, and the deck stopped with "no such variable". Every vector of its loops is now made before the first analysis.
+
+**READY voided by its own check.** The `ready` deck looks for a fall of READY after its rise, which must find nothing, and signoff voids a run whose failed measure other lines use. `t_fall` is now in the bench's `may_fail`.
+
 **Settings too short at the slow corners.** The first `tune` and `kvco` schedules assumed band 0 at 0.2 V runs near 280 MHz, but the bias floor gives 156 MHz at slow_cold, so a setting would hold fewer than three settled periods. The schedules now assume a floor of 130 MHz scaled by the band gain to the power 0.85, less 15 %, which left exactly three periods at slow_cold in band 0.
 
 **Start-up record too short at slow_cold.** With 32 ns, `start_forced` at slow_cold held 23 ordered edges after order began, one short of the 24 that decide it, so the first full sign-off run failed there. The start-up records are now 40 ns long.
