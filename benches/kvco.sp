@@ -25,6 +25,7 @@ Vctrl ctrl_src 0 {vlow}
 .param t_stop = 300n
 .csparam record_start = {t_start}
 .csparam record_stop = {t_stop}
+.option klu
 .tran 3p {t_stop} {t_start} 3p
 
 .control

@@ -46,6 +46,7 @@ Rprobe_p probe_p_out 0 1meg
 * the stop time only bounds them
 .param t_probes = 200n
 .csparam run_stop = {t_probes}
+* Sparse, not KLU, in this deck: KLU breaks .noise
 .tran 3p {t_probes} 0 3p
 
 .control

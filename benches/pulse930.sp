@@ -20,6 +20,7 @@ Vctrl ctrl_src 0 {vc}
 * the stop time only bounds them
 .param t_probes = 200n
 .csparam run_stop = {t_probes}
+.option klu
 .tran 3p {t_probes} 0 3p
 
 .control

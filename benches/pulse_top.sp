@@ -9,6 +9,7 @@ Vctrl ctrl_src 0 {vdd - 0.2}
 .include drive.spice
 
 * record after start-up, four periods of at least 1 GHz and margin
+.option klu
 .tran 2p 13n 6n 2p
 
 .control

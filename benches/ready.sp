@@ -33,6 +33,7 @@ Xload 0 p0 p1 p2 p3 p4 p5 p6 p7 mixer_loads
 XMready_in 0 ready 0 0 sg13_lv_nmos w=1u l=0.13u
 
 * uic starts every node but the sources at 0 V
+.option klu
 .tran 3p {t_stop} 0 3p uic
 
 .control

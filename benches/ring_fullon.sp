@@ -11,6 +11,7 @@ Xload 0 p0 p1 p2 p3 p4 p5 p6 p7 mixer_loads
 * start from the preset state
 .ic v(xpath.xcore.a1)={vdd} v(xpath.xcore.a2)={vdd} v(xpath.xcore.b3)={vdd} v(xpath.xcore.a4)={vdd}
 + v(xpath.xcore.b1)=0 v(xpath.xcore.b2)=0 v(xpath.xcore.a3)=0 v(xpath.xcore.b4)=0
+.option klu
 .tran 1p 10n 0 1p uic
 
 .control

@@ -21,6 +21,7 @@ Vctrl ctrl_src 0 {vc}
 .include drive.spice
 
 * uic starts every node but the sources at 0 V
+.option klu
 .tran 3p 40n 0 3p uic
 
 .control

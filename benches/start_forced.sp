@@ -25,6 +25,7 @@ Vctrl ctrl_src 0 0.2
 * phase nodes, phase 0 to 7 on A1 B2 A3 B4 B1 A2 B3 A4
 .ic v(xdut.xpath.xcore.a1)={s0*vdd} v(xdut.xpath.xcore.b2)={s1*vdd} v(xdut.xpath.xcore.a3)={s2*vdd} v(xdut.xpath.xcore.b4)={s3*vdd}
 + v(xdut.xpath.xcore.b1)={s4*vdd} v(xdut.xpath.xcore.a2)={s5*vdd} v(xdut.xpath.xcore.b3)={s6*vdd} v(xdut.xpath.xcore.a4)={s7*vdd}
+.option klu
 .tran 3p 40n 0 3p uic
 
 .control

@@ -19,6 +19,7 @@ Vctrl ctrl_src 0 0.2
 .param t_stop = 500n
 .csparam record_start = {t_start}
 .csparam record_stop = {t_stop}
+.option klu
 .tran 3p {t_stop} {t_start} 3p
 
 .control

@@ -138,6 +138,7 @@ Vctrl ctrl_src 0 {first_vctrl:.6f}
 * frequency only, so a 3 ps step; the stop time only bounds the run
 .csparam record_start = {RING_START}
 .csparam record_stop = {RING_STOP}
+.option klu
 .tran 3p {RING_STOP} {RING_START} 3p
 
 .control
@@ -166,6 +167,7 @@ Vband0 band0_src 0 {bits[0]}
 Vband1 band1_src 0 {bits[1]}
 Vband2 band2_src 0 {bits[2]}
 Vctrl ctrl_src 0 {vctrl:.6f}
+.option klu
 .tran 2p {stop:.4e} 0 2p
 
 .control

@@ -22,6 +22,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Bias chain flicker left out of the noise estimate.** The noise bench held one stage at its trip point with header and footer in series, so noise common to both cancelled and the bias chain's flicker never reached the estimate. A header and a footer on the bias copy's lines read 7.4e-14 and 1.7e-13 per Hz of fractional current noise at 1 MHz, worth -76.7 dBc/Hz as frequency modulation, against -84.2 dBc/Hz from the stage. The bench now prints both parts. Two ways of lowering it were tried and undone. With every mirror of the copy chain (sum diodes, copies and DAC units) at 0.4 um and twice the width, the two probes read 5.0e-14 and 1.0e-13 and the bias part -78.7 dBc/Hz, but a bias-alone transient at tt (band 5, the ring's gate loads as real devices) then took 6.5 ns to settle to 1 % after a VCTRL step of 0.2 V, against 4.4 ns before, because the sum node carried four times the gate area. With only the NMOS side of the chain (the copy diode and the NMOS DAC units, which feed VBP) at 0.4 um, the footer side still settled in 4.4 ns and the header side in 4.4 ns instead of 3.95 ns, and the bias part read -77.1 dBc/Hz. But the longer NMOS units gave the VBP side about 7 % more current, which moved the balance of pull-up and pull-down in the ring, and in the CI run of commit 61df251 the duty error at 930 MHz read 1.67 % at tt and 1.55 % at fast_cold, over the 1.5 % of the row `duty`. The bias is back to its earlier sizes. Most of the header side's noise comes through the PMOS sum mirrors, and lowering it needs more gate area there and a faster way to settle it, or a ring that balances its duty by itself.
 
+**Duty that moves with the band.** At 930 MHz the pulses come out wider the higher the band and the lower VCTRL. In scratch copies of `pulse930` held to one band (`signoff sim`, extracted core, circuit of commit 2320092) the duty error at tt read 1.249 % in band 1 at 0.906 V (the band the bench's trim picks), 1.358 % in band 2 at 0.573 V, 1.585 % in band 4 at 0.393 V and 1.792 % in band 7 at 0.250 V. At fast_cold band 3 at 0.330 V read 1.660 % (band 0 at 1.073 V, the trim's pick, 1.191 %), and at slow_hot band 7 at 0.474 V read 0.878 %. Every output runs wide, so the miss is the ring's balance and not a single path. An operating point of the bias alone, with one main header and one main footer on its lines and their drains at half the supply, shows the cause. At those four tt settings the header current runs at 0.867, 0.885, 0.917 and 0.947 of the footer's. At 930 MHz the masters carry the same current in every band, so each DAC unit carries 1/(2 + code) of it, and the sum and copy diodes sit at a gate voltage that falls with the band while the DAC units' drains stay where the masters hold them. Most of the drift is in the copy mirror (XCP), whose drain sits at VDD less the copy diode's VGS against the sum diode's own VSG: with an ideal copy of half the sum current in its place the ratio runs from 0.888 to 0.913. Three changes were tried on that operating point and none held the ratio: the NMOS copy chain at 0.4 um and twice the width (0.929 to 1.018), the PMOS sum, copy and DAC units likewise (0.848 to 0.927), both (0.901 to 0.985), and DAC switches three times wider (the spread unchanged). A cascode on the copy mirror would have to hold XCP's drain at the sum node's voltage, 0.51 V in band 1 at tt, which lies below the copy diode's own VGS there (0.63 V), so it does not fit this chain. A copy made another way (for example a level-shifted copy diode) has not been tried. The circuit is unchanged, and the row `duty_by_band` in `signoff/pending` carries these figures. At 930 MHz the duty holds in the lowest band that reaches the frequency, which is what `pulse930` runs.
+
 **Band gain short of (2 + code)/2.** A .dc of the bias alone reads a band 7 to band 0 ratio of 3.8 to 4.1 in the footer current over the corners, not 4.5, because each DAC unit sees less drain voltage as the master's gate rises. Coverage holds with it, and the real-number model carries each band's gain as fitted.
 
 ## Enable
