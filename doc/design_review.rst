@@ -151,7 +151,9 @@ corner named.
        buffer edge turned a threshold draw into width.
      - high
      - The three-stage buffer has fast edges, and each finger is its own
-       instance so its length draws average out.
+       instance so its length draws average out. The row is still missed,
+       because the nominal error at tt already takes most of the 1.5 %. The
+       attempts are listed in the row itself in ``signoff/octophase.toml``.
      - row ``duty_mismatch`` (at most 1.5 %, 20 samples)
    * - C3
      - ``high_pct`` took the maximum of the pulse, which is the gate-drain
@@ -202,9 +204,11 @@ corner named.
        on two workers and the full one on every core. ``tune``, ``kvco`` and
        the trim probes run their settings in one paused transient, each held
        until its bias has settled and three periods agree, instead of a
-       fixed schedule sized for the slowest corner. The time with the
-       extracted core is in ``doc/verification.md`` and, while over 30
-       minutes, in ``signoff/pending``.
+       fixed schedule sized for the slowest corner. Every transient bench
+       solves with KLU, which gives the same figures as the default solver
+       in about 60 % of the analysis time. The time with the extracted core
+       is in ``doc/verification.md`` and, while over 30 minutes, in
+       ``signoff/pending``.
      - ``.ci/run``
    * - C9
      - On a fresh machine ``make pulse930`` failed at its plot, since

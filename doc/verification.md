@@ -41,7 +41,7 @@ One degree late gives 39.55 dB for both harmonics. For small errors both are clo
 
 `signoff sim signoff/octophase.toml pulse930 --corner tt --samples 0` on commit 59f864e (extracted core, the other blocks schematic) gave `hr3_db` = 45.36 dB and `hr5_db` = 46.27 dB at tt, with a spacing error of 0.958 degree and a duty error of 1.249 % (band 1, VCTRL 0.906 V). The run that it makes at tt with 1.08 V and 85 C gave 45.55 and 47.04 dB.
 
-`meas/plot_rejection.py` plots both figures against frequency from the model's sweep table, for the datasheet (`make plots`). `make model-sweep` on commit 61df251 fitted the model at tt (`f_err_pct` 1.842 there) and swept it from 420 to 960 MHz. The rejection falls from 53.7 dB at 420 MHz to 47.0 dB at 960 MHz for the third harmonic, because the model keeps each output's fitted delay offset in picoseconds, so the same offsets are a larger share of a shorter period. That sweep carries the nominal offsets of one recorded run and no mismatch. Its pulse record (band 2 near 930 MHz, VCTRL about 0.54 V) also has wider pulses than `pulse930`'s trimmed setting: 151 to 154 ps in a 1081 ps period, a duty error of up to 1.8 % against 1.25 % in band 1 at 0.906 V. Whether the duty moves that much with the band at one frequency has not been run on the transistors, and it stands in `signoff/pending` as `duty_by_band`.
+`meas/plot_rejection.py` plots both figures against frequency from the model's sweep table, for the datasheet (`make plots`). `make model-sweep` on commit 1b2aa17 fitted the model at tt (`f_err_pct` 1.773 there) and swept it from 420 to 960 MHz. The third-harmonic rejection falls from 52.4 dB at 420 MHz to 45.4 dB at 960 MHz, and the fifth from 52.7 to 46.2 dB, because the model keeps each output's fitted delay offset in picoseconds, so the same offsets are a larger share of a shorter period. That sweep carries the nominal offsets of one recorded run and no mismatch. Its pulse record lies in the band whose control voltage for 930 MHz is nearest mid-range (band 2), where the pulses run wider than in the band that `pulse930` picks. Run on the transistors with the band held, the duty error at 930 MHz does grow with the band, to 1.79 % in band 7 at tt (`doc/failures.md`), and it stands in `signoff/pending` as `duty_by_band`.
 
 ## Start-up order
 
@@ -143,7 +143,7 @@ We split the spacing spread by device group with `make mismatch-split`, which ru
 | bias and enable | 0.028 |
 | outside ip/ (loads, flip-flops) | 0.034 |
 
-The taps and the buffers carried most of it, and the duty sigma (0.826 % with all devices) came mostly from the buffers and the bias. The buffer is now three fast stages with every finger its own instance. On a scratch bench that replays recorded tap waveforms into one NAND and one buffer at tt, the NAND and buffer together went from 1.17 to 0.94 degree of spacing sigma and from 0.43 % to 0.31 % of duty sigma over 16 seeds. The split has not been run again on the present design. The 20 samples at tt of the sign-off run, with the extracted core, still miss both rows (figures in the README's results), with every output working in every sample. The nominal errors at tt, 0.95 degree and 1.25 %, already take a third of the spacing budget and most of the duty budget. Both rows stay in `signoff/pending`.
+The taps and the buffers carried most of it, and the duty sigma (0.826 % with all devices) came mostly from the buffers and the bias. The buffer is now three fast stages with every finger its own instance. On a scratch bench that replays recorded tap waveforms into one NAND and one buffer at tt, the NAND and buffer together went from 1.17 to 0.94 degree of spacing sigma and from 0.43 % to 0.31 % of duty sigma over 16 seeds. The whole split has not been run again on the present design. A rerun on commit 1b2aa17 (schematic core, which has no wire loads since the drawn core carries them) was stopped after three of its eleven rows for lack of time. Over its four seeds all devices together gave 1.59 degrees of spacing sigma and 0.55 % of duty sigma, the ring's main inverters alone 0.34 degree and 0.10 %, and the latch alone 0.26 degree and 0.06 %, so on the present design too most of the spread comes from other groups. The taps, starving devices, NAND gates and buffers were not run. The 20 samples at tt of the sign-off run, with the extracted core, still miss both rows (figures in the README's results), with every output working in every sample. The nominal errors at tt, 0.95 degree and 1.25 %, already take a third of the spacing budget and most of the duty budget. Both rows stay in `signoff/pending`.
 
 `make mismatch-record` was run on commit 0e9390c (pulse930 at tt, extracted core) and stopped after 151 of its 200 samples, for lack of time, so the record itself is not done. The finished samples (seeds 1 to 151), summarised by the record's own code (`verify/mismatch_record.py`), give:
 
