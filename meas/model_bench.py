@@ -255,7 +255,7 @@ def ring_frequencies(path, settings, vdd):
 
 
 def pick_pulse_setting(p, vdd, target=PULSE_TARGET_MHZ):
-    """Band and VCTRL for the target as a tuning loop would pick them from the model.
+    """Band and VCTRL for the target, picked on the model.
 
     The band is the one whose control voltage for the target lies nearest the
     middle of the range; the voltage comes from bisection on the model.

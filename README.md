@@ -96,7 +96,7 @@ The tests, as CI runs them: `make test` draws the core, runs pytest and our layo
 
 Records outside CI, each written under `build/` and copied into `doc/verification.md` with its commit: `make mismatch-split` (spacing and duty spread by device group), `make mismatch-record` (200 fixed seeds at tt) and `make crossings` (the shortest benches at the crossings of the specification's ranges). `make picture` redraws `doc/core_layout.png`.
 
-`make model-sweep` runs the `model` bench at tt and then that run's fitted real-number model in Icarus at 28 frequencies from 420 to 960 MHz, each at the band and VCTRL a tuning loop would pick. It writes the pulse timing to `build/model_sweep.csv` and the worst spacing and duty errors against frequency to `build/model_sweep.md`.
+`make model-sweep` runs the `model` bench at tt and then that run's fitted real-number model in Icarus at 28 frequencies from 420 to 960 MHz, each in the band whose control voltage for it lies nearest mid-range. It writes the pulse timing to `build/model_sweep.csv` and the worst spacing and duty errors against frequency to `build/model_sweep.md`.
 
 `make plots` draws the datasheet plots into `doc/`: frequency against VCTRL in every band at the four corners from the kvco runs of a whole `signoff run` (`KVCO_RUNS`), histograms of spacing and duty error over the mismatch record (`MISMATCH_RUNS`), and third- and fifth-harmonic rejection against frequency from the model's sweep table (`MODEL_SWEEP`). Each defaults to where its own run leaves it under `build/`, and a missing one stops the target.
 

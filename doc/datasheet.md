@@ -121,7 +121,7 @@ The drawn core on its own, with DRC and LVS clean in the same run:
 
 ## Mismatch
 
-Over the 20 fixed-seed samples at tt in the CI run of 61df251, every sample has all eight outputs working, the worst spacing error is 1.52 to 3.76 degrees with 4 samples over the 3 degree limit, and the worst duty error 1.65 to 2.55 %. With the bias of 0d56472, the one of this commit, the CI run of 0d56472 read 1.61 to 3.80 degrees (4 over) and 1.00 to 2.23 % (16 over 1.5 %). Both rows are open. The longer record of 151 samples at tt on commit 0e9390c, whose circuit is that of this commit, gives a spacing sigma of 1.41 degrees (aim 0.8) with a worst of 4.94, and a duty sigma of 0.50 % (aim 0.4) with a worst of 2.59. Its histograms are below. The first tap inverter and the ring set most of the spacing spread (`doc/verification.md`).
+Over the 20 fixed-seed samples at tt in the CI run of commit 5c96de2, every sample has all eight outputs working, the worst spacing error is 1.61 to 3.80 degrees with 4 samples over the 3 degree limit, and the worst duty error 1.00 to 2.23 % with 16 over 1.5 %. Both rows are open. The record of 200 samples at tt (`make mismatch-record` on commit 2320092, whose circuit is that of this commit) gives a spacing sigma of 1.41 degrees (aim 0.8) with a worst of 4.94 and 45 samples over 3 degrees, and a duty sigma of 0.51 % (aim 0.4) about a mean of 1.06 %, with a worst of 2.71 % and 136 samples over 1.5 %. Every sample has all eight outputs working. Its histograms are below. The first tap inverter and the ring set most of the spacing spread, and the duty starts from a nominal error of about 1.1 to 1.25 % at tt (`doc/verification.md`).
 
 ![Spacing and duty error over the mismatch record](mismatch_histograms.png)
 

@@ -113,7 +113,7 @@ The parameters of one corner are read at time 0 from the file named by `+octopha
 | 2 | 0.95 | check | 1133.7 |
 | 7 | 1.0 | fit | 1640.7 |
 
-The settings run in the order of the table, that is of VCTRL, so that every control step is small, since the bias drifts for some 20 ns after a large one (see below). The fitted model then picks the band and VCTRL for 930 MHz as a tuning loop would (the band whose control voltage for 930 MHz lies nearest mid-range), and a fresh transient from EN rising records P0 to P7 and CK at a 2 ps step for four periods after 10 ns. The rise offsets, widths, the delay of P0 behind CK and the start-up delay come from that record. The bench writes `octophase_params.txt` in its run folder, runs the model in Icarus (`benches/model_probe.sv`) at the six check settings, reads each frequency from the last three CK periods as `meas/tuning.py` does for the transistors, and prints the worst relative difference as `f_err_pct`. The run log lists every setting with both frequencies.
+The settings run in the order of the table, that is of VCTRL, so that every control step is small, since the bias drifts for some 20 ns after a large one (see below). The fitted model then picks the band and VCTRL for 930 MHz (the band whose control voltage for 930 MHz lies nearest mid-range), and a fresh transient from EN rising records P0 to P7 and CK at a 2 ps step for four periods after 10 ns. The rise offsets, widths, the delay of P0 behind CK and the start-up delay come from that record. The bench writes `octophase_params.txt` in its run folder, runs the model in Icarus (`benches/model_probe.sv`) at the six check settings, reads each frequency from the last three CK periods as `meas/tuning.py` does for the transistors, and prints the worst relative difference as `f_err_pct`. The run log lists every setting with both frequencies.
 
 At tt on commit b7a8950 the bench read `f_err_pct` 1.773 % against the limit of 3 %, the worst at band 4 near 0.24 V where the model is 1.8 % slow. The ring fit's own points were within 0.7 %, and at the 930 MHz record the model was within 0.71 %. The run took 8.0 CPU-minutes, one ngspice at a time. Before that commit the settings ran in order of their tt frequency. At tt that read 1.805 % in 8.3 CPU-minutes (commit 94d0201, whose fit gives the model's defaults), and at slow_cold 1.781 % (commit 4a1c5ae), the worst at band 2 near the top of its range (model 1.8 % slow), with the fit's own points within 1.2 % and the 930 MHz record within 0.95 %. At slow_cold the ring runs at about 0.55 times its tt frequency, so the same settings need more periods, and that run took 14.0 CPU-minutes, over the 10 that a corner should cost. The order of VCTRL has not been run at slow_cold.
 
@@ -145,17 +145,17 @@ We split the spacing spread by device group with `make mismatch-split`, which ru
 
 The taps and the buffers carried most of it, and the duty sigma (0.826 % with all devices) came mostly from the buffers and the bias. The buffer is now three fast stages with every finger its own instance. On a scratch bench that replays recorded tap waveforms into one NAND and one buffer at tt, the NAND and buffer together went from 1.17 to 0.94 degree of spacing sigma and from 0.43 % to 0.31 % of duty sigma over 16 seeds. The whole split has not been run again on the present design. A rerun on commit 1b2aa17 (schematic core, which has no wire loads since the drawn core carries them) was stopped after three of its eleven rows for lack of time. Over its four seeds all devices together gave 1.59 degrees of spacing sigma and 0.55 % of duty sigma, the ring's main inverters alone 0.34 degree and 0.10 %, and the latch alone 0.26 degree and 0.06 %, so on the present design too most of the spread comes from other groups. The taps, starving devices, NAND gates and buffers were not run. The 20 samples at tt of the sign-off run, with the extracted core, still miss both rows (figures in the README's results), with every output working in every sample. The nominal errors at tt, 0.95 degree and 1.25 %, already take a third of the spacing budget and most of the duty budget. Both rows stay in `signoff/pending`.
 
-`make mismatch-record` was run on commit 0e9390c (pulse930 at tt, extracted core) and stopped after 151 of its 200 samples, for lack of time, so the record itself is not done. The finished samples (seeds 1 to 151), summarised by the record's own code (`verify/mismatch_record.py`), give:
+`make mismatch-record` ran `pulse930` at tt on 200 fixed seeds on commit 2320092, with the extracted core. The circuit is the one of the final commit, whose transient benches solve with KLU to the same figures. Its table, printed by `verify/mismatch_record.py`:
 
 | Figure | Measured samples | Mean | Sigma | Worst | Limit | Samples over the limit |
 |---|---|---|---|---|---|---|
-| adjacent spacing error (deg) | 151 | -0.000 | 1.407 | 4.942 | 3 | 37 |
-| duty error (%) | 151 | 1.047 | 0.498 | 2.594 | 1.5 | 104 |
+| adjacent spacing error (deg) | 200 | 0.000 | 1.408 | 4.942 | 3 | 45 |
+| duty error (%) | 200 | 1.061 | 0.513 | 2.707 | 1.5 | 136 |
 | outputs_ok below 8 | 0 | | | | | 0 |
 
-Mean and sigma are over every output of every sample, each error the mean over the measured periods, so they hold the systematic errors between outputs as well as the draws. Worst and the counts are the bench's figures, the worst of any period. Against the aims of 0.8 degree of spacing sigma and 0.4 % of duty sigma, the design gives 1.407 degree and 0.498 %.
+Mean and sigma are over every output of every sample, each error the mean over the measured periods, so they hold the systematic errors between outputs as well as the draws. Worst and the counts are the bench's figures, the worst of any period. Every sample has all eight outputs working. Against the aims of 0.8 degree of spacing sigma and 0.4 % of duty sigma, the design gives 1.408 degrees and 0.513 %, and the duty's mean of 1.06 % is the nominal error that every sample starts from. Seeds 1 to 151 alone give the same table, to the digits printed, as the run of commit 0e9390c that was stopped after 151 samples, whose circuit was the same.
 
-`doc/mismatch_histograms.png` shows the signed spacing error of every adjacent pair and the duty error of every output in these 151 samples, each the mean over the four measured periods (`make plots`, `meas/plot_mismatch.py`). Run through `meas/edges.py pulse` with four periods, as the bench's post command now runs, the same samples give `hr3_db` from 28.9 to 52.6 dB (median 36.3 dB) and `hr5_db` from 29.7 to 45.7 dB. 61 of the 151 samples fall below the 35 dB of the stretch row `hd3_rejection`, and so do 2 of seeds 1 to 20, whose worst is 30.8 dB. The row itself, 20 samples in a sign-off run, has not been run.
+`doc/mismatch_histograms.png` shows the signed spacing error of every adjacent pair and the duty error of every output in the 200 samples, each the mean over the four measured periods (`make plots`, `meas/plot_mismatch.py`). The bench's own post command gives `hr3_db` from 28.3 to 52.6 dB (median 36.3 dB) and `hr5_db` from 28.1 to 46.8 dB over the same samples, and 76 of the 200 fall below the 35 dB of the stretch row `hd3_rejection`.
 
 ## Corner crossings
 
