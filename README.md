@@ -25,11 +25,11 @@ The whole block is hand-written SPICE on the kit's sg13_lv devices and rppd resi
 
 ## Results
 
-The last whole CI run was of commit 61df251, on a clean clone with an empty HOME: one `signoff run` of each configuration, each column at its corner. In both configurations the core (ring, starving devices, taps and pulse gates) is the netlist that Magic extracts from `layout/core.tcl`'s layout, capacitance only, and bias, enable, buffers, the flip-flop loads and the order monitor's kit cells are schematic. signoff calls such a row "schematic" because not every block is extracted, "layout" in the core configuration, where every block is, and "configured" for the logic's own commands. The cells of `monotonic` hold all eight bands, and those of `spacing_mismatch`, `duty_mismatch`, `function_mismatch` and `hd3_rejection` the 20 fixed-seed samples at tt. `function_fast_hot_low` and `duty_fast_hot_low` run on fast_cold at 1.08 V and 85 C, and `ready_bottom` at band 0 and 0.2 V. The tables are printed by `meas/results_table.py` from each run's `values.csv`.
+The last whole CI run was of commit 5c96de2, on a clean clone with an empty HOME: one `signoff run` of each configuration, each column at its corner. In both configurations the core (ring, starving devices, taps and pulse gates) is the netlist that Magic extracts from `layout/core.tcl`'s layout, capacitance only, and bias, enable, buffers, the flip-flop loads and the order monitor's kit cells are schematic. signoff calls such a row "schematic" because not every block is extracted, "layout" in the core configuration, where every block is, and "configured" for the logic's own commands. The cells of `monotonic` hold all eight bands, and those of `spacing_mismatch`, `duty_mismatch`, `function_mismatch` and `hd3_rejection` the 20 fixed-seed samples at tt. `function_fast_hot_low` and `duty_fast_hot_low` run on fast_cold at 1.08 V and 85 C, and `ready_bottom` at band 0 and 0.2 V. The tables are printed by `meas/results_table.py` from each run's `values.csv`.
 
-That run ended SIGNOFF PASS for `core.toml` and SIGNOFF FAIL for `octophase.toml`. Beyond the rows in `signoff/pending`, `duty` missed at tt (1.67 %) and fast_cold (1.55 %), and `duty_fast_hot_low` read 1.74 %. In that commit the bias ran its NMOS copy chain at 0.4 um to lower its flicker noise, which gave the VBP side about 7 % more current and moved the balance of the ring (`doc/failures.md`). This commit returns the bias to its sizes of commit 0d56472, whose CI run met those rows, so the circuit is again the one of that run. `signoff sim` of `pulse930` on this commit reads a duty error of 1.249 % at tt, 1.191 % at fast_cold and 1.335 % at fast_cold with 1.08 V and 85 C, as the run of 0d56472 did, and `pulse_top` at fast_cold runs at 2397 MHz. The model bench at fast_cold, the corner where it came closest to its 3 % limit, reads 2.82 % on this commit (2.92 % in the run of 61df251), and READY at the top of the range at slow_hot rises 15.8 ns after EN. The whole CI has not been run on this commit, and the figures below are those of 61df251.
+That run ended SIGNOFF PASS for `core.toml` and SIGNOFF OPEN for `octophase.toml`: every item that failed is in `signoff/pending`, and the three planted faults of `octophase.toml` and the one of `core.toml` were all caught. The rows still missed are `spacing_mismatch`, `duty_mismatch`, `top_high_level` and `logic_slack_slow`, and the stretch rows `phase_noise` and `hd3_rejection`. The next commit turned the attempts listed in `duty_mismatch` and `top_high_level` into record files, which the run had read as missing files, and changed documents only.
 
-`signoff/octophase.toml`, every row (CI run of 61df251):
+`signoff/octophase.toml`, every row (CI run of 5c96de2):
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Netlist |
 |---|---|---|---|---|---|---|
@@ -37,48 +37,48 @@ That run ended SIGNOFF PASS for `core.toml` and SIGNOFF FAIL for `octophase.toml
 | monotonic | ≥ 1 | 1 | 1 | 1 | 1 | schematic |
 | function_tt | ≥ 8 | 8 |  |  |  | schematic |
 | function | ≥ 8 | 8 | 8 | 8 | 8 | schematic |
-| spacing | ≤ 3 deg | 0.9107 | 0.9546 | 0.9946 | 1.013 | schematic |
-| spacing_mismatch | ≤ 3 deg | 1.52 to 3.763 |  |  |  | schematic |
-| duty | ≤ 1.5 % | 1.669 | 0.4179 | 0.5021 | 1.548 | schematic |
-| high_level | ≥ 90 % |  | 101.9 | 102.9 |  | schematic |
-| supply_current | ≤ 4 mA | 3.624 |  |  |  | schematic |
-| startup_discharged | ≤ 20 ns | 3.888 | 4.918 | 5.476 | 3.151 | schematic |
-| startup_forced | ≤ 20 ns | 4.451 | 5.43 | 6.067 | 3.719 | schematic |
-| model_frequency | ≤ 3 % | 1.842 | 1.16 | 1.429 | 2.917 | schematic |
+| spacing | ≤ 3 deg | 0.9579 | 0.9665 | 1.074 | 0.9921 | schematic |
+| spacing_mismatch | ≤ 3 deg | 1.613 to 3.8 |  |  |  | schematic |
+| duty | ≤ 1.5 % | 1.249 | 0.9638 | 1.142 | 1.191 | schematic |
+| high_level | ≥ 90 % |  | 101.4 | 102.5 |  | schematic |
+| supply_current | ≤ 4 mA | 3.636 |  |  |  | schematic |
+| startup_discharged | ≤ 20 ns | 3.807 | 4.817 | 5.344 | 3.083 | schematic |
+| startup_forced | ≤ 20 ns | 4.425 | 5.394 | 6.016 | 3.701 | schematic |
+| model_frequency | ≤ 3 % | 1.773 | 1.239 | 1.531 | 2.823 | schematic |
 | logic_bench | ≤ 0 | 0 |  |  |  | configured |
 | logic_reset | ≤ 0 | 0 |  |  |  | configured |
 | logic_routed | ≤ 0 | 0 |  |  |  | configured |
-| logic_slack_slow | ≥ 0 ns | -0.2734 |  |  |  | configured |
-| logic_slack_fast | ≥ 0 ns | 0.0272 |  |  |  | configured |
-| phase_noise | ≤ -95 dBc/Hz (stretch) | -76.34 |  |  |  | schematic |
-| hd3_rejection | ≥ 35 dB (stretch) | 31.38 to 47.9 |  |  |  | schematic |
+| logic_slack_slow | ≥ 0 ns | -0.2848 |  |  |  | configured |
+| logic_slack_fast | ≥ 0 ns | 0.027 |  |  |  | configured |
+| phase_noise | ≤ -95 dBc/Hz (stretch) | -75.99 |  |  |  | schematic |
+| hd3_rejection | ≥ 35 dB (stretch) | 30.78 to 48.91 |  |  |  | schematic |
 | fullon_frequency | ≥ 1300 MHz |  | 1391 | 1434 |  | schematic |
-| duty_mismatch | ≤ 1.5 % | 1.652 to 2.551 |  |  |  | schematic |
+| duty_mismatch | ≤ 1.5 % | 1.002 to 2.229 |  |  |  | schematic |
 | function_mismatch | ≥ 8 | 8 |  |  |  | schematic |
 | top_function | ≥ 8 | 8 | 8 | 8 | 8 | schematic |
-| top_high_level | ≥ 90 % | 95.16 | 56.56 | 65.94 | 98.85 | schematic |
+| top_high_level | ≥ 90 % | 95.24 | 57 | 66.38 | 98.91 | schematic |
 | function_fast_hot_low | ≥ 8 |  |  |  | 8 | schematic |
-| duty_fast_hot_low | ≤ 1.5 % |  |  |  | 1.739 | schematic |
-| enable_delay | ≤ 1.5 ns | 1.021 | 1.369 | 1.406 | 0.8328 | schematic |
+| duty_fast_hot_low | ≤ 1.5 % |  |  |  | 1.335 | schematic |
+| enable_delay | ≤ 1.5 ns | 1.021 | 1.369 | 1.406 | 0.8327 | schematic |
 | enable_delay_tt | ≤ 1.5 ns | 1.021 |  |  |  | schematic |
-| band_steps | ≤ 20 % | 6.314 | 7.718 | 5.067 | 6.709 | schematic |
-| ready_top | ≤ 20 ns | 11.42 | 15.67 | 17.17 | 8.741 | schematic |
-| ready_bottom | ≤ 100 ns |  |  | 69.61 |  | schematic |
+| band_steps | ≤ 20 % | 6.314 | 7.977 | 5.588 | 6.709 | schematic |
+| ready_top | ≤ 20 ns | 11.46 | 15.77 | 17.36 | 8.752 | schematic |
+| ready_bottom | ≤ 100 ns |  |  | 72.23 |  | schematic |
 | ready_held | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
 
-`signoff/core.toml`, the drawn core (DRC clean, LVS matched, CI run of 61df251):
+`signoff/core.toml`, the drawn core (DRC clean, LVS matched, CI run of 5c96de2):
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Netlist |
 |---|---|---|---|---|---|---|
-| core_spacing | ≤ 3 deg | 0.9108 | 0.9534 | 0.9931 | 1.013 | layout |
+| core_spacing | ≤ 3 deg | 0.958 | 0.9652 | 1.072 | 0.9921 | layout |
 | latchup_tie | ≤ 20 um | 8.71 | 8.71 | 8.71 | 8.71 | layout |
 | wide_spacing | ≤ 0 | 0 | 0 | 0 | 0 | layout |
 
-On this commit's bias the 930 MHz trim picks band 1 at 0.906 V at tt and band 0 at 1.073 V at fast_cold, and the supply current at 930 MHz is 3.64 mA at tt (`signoff sim`). The tuning range runs from about 160 MHz (band 0 at 0.2 V, slow_cold) up. The top of the range, band 7 at VCTRL = VDD - 0.2 V, ran at 1091 MHz at slow_hot, 1075 MHz at slow_cold, 1675 MHz at tt and 2425 MHz at fast_cold in the run of 61df251, all eight outputs pulsing in order, and at the slow corners the pulses there hold only 57 to 66 % of the supply. The order monitor is timed at 2397 MHz, the top at fast_cold with this commit's bias. Phase noise is an estimate from `.noise`, explained in `doc/verification.md`. The datasheet (`doc/datasheet.md`) gives the band table, the plots and the open items.
+The 930 MHz trim picks band 1 at 0.906 V at tt, band 6 at 0.532 V at slow_hot, band 7 at 0.573 V at slow_cold and band 0 at 1.073 V at fast_cold, and the supply current at 930 MHz is 3.64 mA at tt. The tuning range runs from 154 MHz (band 0 at 0.2 V, slow_cold) up. The top of the range, band 7 at VCTRL = VDD - 0.2 V, runs at 1076 MHz at slow_hot, 1056 MHz at slow_cold, 1654 MHz at tt and 2397 MHz at fast_cold, all eight outputs pulsing in order, and at the slow corners the pulses there hold only 57 to 66 % of the supply. The order monitor is timed at 2397 MHz. At 930 MHz the duty also depends on the band, and it holds within 1.5 % in the band the trim picks but not in the highest bands at tt and fast_cold (the datasheet's tuning section). Phase noise is an estimate from `.noise`, explained in `doc/verification.md`. The datasheet (`doc/datasheet.md`) gives the band table, the plots and the open items.
 
-![The eight loaded pulses at 930 MHz, tt, extracted core (signoff sim of pulse930 on the bias of this commit)](doc/pulses_tt.png)
+![The eight loaded pulses at 930 MHz, tt, extracted core (CI run of 5c96de2)](doc/pulses_tt.png)
 
-![Frequency against VCTRL in every band at the four corners, extracted core (kvco runs of the CI run of 61df251), dashed lines at 420 and 960 MHz](doc/frequency_vs_vctrl.png)
+![Frequency against VCTRL in every band at the four corners, extracted core (kvco runs of the CI run of 5c96de2), dashed lines at 420 and 960 MHz](doc/frequency_vs_vctrl.png)
 
 ## Running it
 

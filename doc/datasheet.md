@@ -51,28 +51,28 @@ The corners of every row are tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow
 
 ## Tuning
 
-The frequency rises with VCTRL in every band, and neighbouring bands overlap, so every frequency from 420 to 960 MHz is reached by some band within the control range at every corner. The pulse duty depends on the band as well as the frequency. At 930 MHz the duty error is 1.25 % at tt in band 1 and 1.19 % at fast_cold in band 0, the lowest bands that reach the frequency there and the ones `pulse930` picks. It grows in higher bands at lower VCTRL, to 1.79 % in band 7 at tt and 1.66 % in band 3 at fast_cold, while at the slow corners the pulses run narrower (0.88 % in band 7 at slow_hot). These come from `signoff sim` of copies of `pulse930` held to one band, and the cause is in the open items. A receiver's loop should therefore take the lowest band that reaches its channel, with some control range to spare, rather than the band nearest mid-range. The band gain is (2 + code)/2 by design, and the DAC units' drain voltage trims it to a band 7 to band 0 ratio of 3.8 to 4.1 in the footer current (the `bias` bench, `signoff sim` at the four corners on this commit's bias, schematic).
+The frequency rises with VCTRL in every band, and neighbouring bands overlap, so every frequency from 420 to 960 MHz is reached by some band within the control range at every corner. The pulse duty depends on the band as well as the frequency. At 930 MHz the duty error is 1.25 % at tt in band 1 and 1.19 % at fast_cold in band 0, the lowest bands that reach the frequency there and the ones `pulse930` picks. It grows in higher bands at lower VCTRL, to 1.79 % in band 7 at tt and 1.66 % in band 3 at fast_cold, while at the slow corners the pulses run narrower (0.88 % in band 7 at slow_hot). These come from `signoff sim` of copies of `pulse930` held to one band, and the cause is in the open items. A receiver's loop should therefore take the lowest band that reaches its channel, with some control range to spare, rather than the band nearest mid-range. The band gain is (2 + code)/2 by design, and the DAC units' drain voltage trims it to a band 7 to band 0 ratio of 3.8 to 4.1 in the footer current (the `bias` bench, `signoff sim` at the four corners on the present bias, schematic).
 
-Each band's span in MHz from VCTRL = 0.2 V to VDD - 0.2 V, from the `tune` bench of the CI run of commit 61df251 (extracted core), printed by `meas/band_table.py`:
+Each band's span in MHz from VCTRL = 0.2 V to VDD - 0.2 V, from the `tune` bench of the CI run of commit 5c96de2 (extracted core), printed by `meas/band_table.py`:
 
 | Band | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| 0 | 267 to 734 | 213 to 527 | 162 to 444 | 320 to 982 |
-| 1 | 374 to 982 | 294 to 689 | 226 to 608 | 460 to 1335 |
-| 2 | 475 to 1180 | 369 to 812 | 287 to 739 | 594 to 1628 |
-| 3 | 569 to 1332 | 437 to 901 | 346 to 843 | 719 to 1866 |
-| 4 | 658 to 1451 | 501 to 968 | 400 to 923 | 838 to 2055 |
-| 5 | 740 to 1541 | 559 to 1018 | 451 to 984 | 949 to 2204 |
-| 6 | 816 to 1613 | 612 to 1058 | 502 to 1034 | 1055 to 2322 |
-| 7 | 888 to 1670 | 660 to 1090 | 546 to 1072 | 1154 to 2417 |
+| 0 | 257 to 712 | 204 to 508 | 154 to 426 | 308 to 956 |
+| 1 | 363 to 957 | 283 to 668 | 214 to 585 | 444 to 1304 |
+| 2 | 462 to 1154 | 355 to 790 | 275 to 713 | 578 to 1599 |
+| 3 | 551 to 1305 | 421 to 880 | 328 to 818 | 698 to 1831 |
+| 4 | 638 to 1426 | 484 to 949 | 384 to 902 | 814 to 2023 |
+| 5 | 718 to 1517 | 541 to 1000 | 432 to 964 | 923 to 2172 |
+| 6 | 794 to 1590 | 593 to 1042 | 480 to 1013 | 1026 to 2293 |
+| 7 | 865 to 1648 | 641 to 1075 | 524 to 1053 | 1124 to 2389 |
 
 ![Frequency against VCTRL in every band at the four corners](frequency_vs_vctrl.png)
 
-At the top of the range (band 7, VCTRL = VDD - 0.2 V) the NMOS leg's clip at three times IBIAS bounds the ring. In the CI run of 61df251 it ran at 1091 MHz at slow_hot, 1075 MHz at slow_cold, 1675 MHz at tt and 2425 MHz at fast_cold (2397 MHz with this commit's bias, `signoff sim`), all eight outputs pulsing in order. At the slow corners the pulses there hold only 57 to 66 % of the supply, which is an open item below.
+At the top of the range (band 7, VCTRL = VDD - 0.2 V) the NMOS leg's clip at three times IBIAS bounds the ring. In the CI run of 5c96de2 it ran at 1076 MHz at slow_hot, 1056 MHz at slow_cold, 1654 MHz at tt and 2397 MHz at fast_cold, all eight outputs pulsing in order. At the slow corners the pulses there hold only 57 to 66 % of the supply, which is an open item below.
 
 ## Results
 
-Every row below comes from the CI run of commit 61df251, with the drawn core extracted in every bench and the other blocks schematic. In that commit the bias ran its NMOS copy chain at 0.4 um, and the duty missed at tt (1.67 %), at fast_cold (1.55 %) and at fast_cold with 1.08 V and 85 C (1.74 %). The bias of this commit is back at the sizes of commit 0d56472, whose CI run met the duty rows, and `signoff sim` of `pulse930` on this commit reads 1.249 % at tt, 1.191 % at fast_cold and 1.335 % at the fast, hot, low-supply point, with the supply current at 3.64 mA at tt. The whole CI has not been run on this commit.
+Every row below comes from the CI run of commit 5c96de2, with the drawn core extracted in every bench and the other blocks schematic. Both configurations passed or stood open on their pending rows only. The README says how the rows are read.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Netlist |
 |---|---|---|---|---|---|---|
@@ -80,40 +80,40 @@ Every row below comes from the CI run of commit 61df251, with the drawn core ext
 | monotonic | ≥ 1 | 1 | 1 | 1 | 1 | schematic |
 | function_tt | ≥ 8 | 8 |  |  |  | schematic |
 | function | ≥ 8 | 8 | 8 | 8 | 8 | schematic |
-| spacing | ≤ 3 deg | 0.9107 | 0.9546 | 0.9946 | 1.013 | schematic |
-| spacing_mismatch | ≤ 3 deg | 1.52 to 3.763 |  |  |  | schematic |
-| duty | ≤ 1.5 % | 1.669 | 0.4179 | 0.5021 | 1.548 | schematic |
-| high_level | ≥ 90 % |  | 101.9 | 102.9 |  | schematic |
-| supply_current | ≤ 4 mA | 3.624 |  |  |  | schematic |
-| startup_discharged | ≤ 20 ns | 3.888 | 4.918 | 5.476 | 3.151 | schematic |
-| startup_forced | ≤ 20 ns | 4.451 | 5.43 | 6.067 | 3.719 | schematic |
-| model_frequency | ≤ 3 % | 1.842 | 1.16 | 1.429 | 2.917 | schematic |
+| spacing | ≤ 3 deg | 0.9579 | 0.9665 | 1.074 | 0.9921 | schematic |
+| spacing_mismatch | ≤ 3 deg | 1.613 to 3.8 |  |  |  | schematic |
+| duty | ≤ 1.5 % | 1.249 | 0.9638 | 1.142 | 1.191 | schematic |
+| high_level | ≥ 90 % |  | 101.4 | 102.5 |  | schematic |
+| supply_current | ≤ 4 mA | 3.636 |  |  |  | schematic |
+| startup_discharged | ≤ 20 ns | 3.807 | 4.817 | 5.344 | 3.083 | schematic |
+| startup_forced | ≤ 20 ns | 4.425 | 5.394 | 6.016 | 3.701 | schematic |
+| model_frequency | ≤ 3 % | 1.773 | 1.239 | 1.531 | 2.823 | schematic |
 | logic_bench | ≤ 0 | 0 |  |  |  | configured |
 | logic_reset | ≤ 0 | 0 |  |  |  | configured |
 | logic_routed | ≤ 0 | 0 |  |  |  | configured |
-| logic_slack_slow | ≥ 0 ns | -0.2734 |  |  |  | configured |
-| logic_slack_fast | ≥ 0 ns | 0.0272 |  |  |  | configured |
-| phase_noise | ≤ -95 dBc/Hz (stretch) | -76.34 |  |  |  | schematic |
-| hd3_rejection | ≥ 35 dB (stretch) | 31.38 to 47.9 |  |  |  | schematic |
+| logic_slack_slow | ≥ 0 ns | -0.2848 |  |  |  | configured |
+| logic_slack_fast | ≥ 0 ns | 0.027 |  |  |  | configured |
+| phase_noise | ≤ -95 dBc/Hz (stretch) | -75.99 |  |  |  | schematic |
+| hd3_rejection | ≥ 35 dB (stretch) | 30.78 to 48.91 |  |  |  | schematic |
 | fullon_frequency | ≥ 1300 MHz |  | 1391 | 1434 |  | schematic |
-| duty_mismatch | ≤ 1.5 % | 1.652 to 2.551 |  |  |  | schematic |
+| duty_mismatch | ≤ 1.5 % | 1.002 to 2.229 |  |  |  | schematic |
 | function_mismatch | ≥ 8 | 8 |  |  |  | schematic |
 | top_function | ≥ 8 | 8 | 8 | 8 | 8 | schematic |
-| top_high_level | ≥ 90 % | 95.16 | 56.56 | 65.94 | 98.85 | schematic |
+| top_high_level | ≥ 90 % | 95.24 | 57 | 66.38 | 98.91 | schematic |
 | function_fast_hot_low | ≥ 8 |  |  |  | 8 | schematic |
-| duty_fast_hot_low | ≤ 1.5 % |  |  |  | 1.739 | schematic |
-| enable_delay | ≤ 1.5 ns | 1.021 | 1.369 | 1.406 | 0.8328 | schematic |
+| duty_fast_hot_low | ≤ 1.5 % |  |  |  | 1.335 | schematic |
+| enable_delay | ≤ 1.5 ns | 1.021 | 1.369 | 1.406 | 0.8327 | schematic |
 | enable_delay_tt | ≤ 1.5 ns | 1.021 |  |  |  | schematic |
-| band_steps | ≤ 20 % | 6.314 | 7.718 | 5.067 | 6.709 | schematic |
-| ready_top | ≤ 20 ns | 11.42 | 15.67 | 17.17 | 8.741 | schematic |
-| ready_bottom | ≤ 100 ns |  |  | 69.61 |  | schematic |
+| band_steps | ≤ 20 % | 6.314 | 7.977 | 5.588 | 6.709 | schematic |
+| ready_top | ≤ 20 ns | 11.46 | 15.77 | 17.36 | 8.752 | schematic |
+| ready_bottom | ≤ 100 ns |  |  | 72.23 |  | schematic |
 | ready_held | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
 
 The drawn core on its own, with DRC and LVS clean in the same run:
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Netlist |
 |---|---|---|---|---|---|---|
-| core_spacing | ≤ 3 deg | 0.9108 | 0.9534 | 0.9931 | 1.013 | layout |
+| core_spacing | ≤ 3 deg | 0.958 | 0.9652 | 1.072 | 0.9921 | layout |
 | latchup_tie | ≤ 20 um | 8.71 | 8.71 | 8.71 | 8.71 | layout |
 | wide_spacing | ≤ 0 | 0 | 0 | 0 | 0 | layout |
 
@@ -121,7 +121,7 @@ The drawn core on its own, with DRC and LVS clean in the same run:
 
 ## Mismatch
 
-Over the 20 fixed-seed samples at tt in the CI run of commit 5c96de2, every sample has all eight outputs working, the worst spacing error is 1.61 to 3.80 degrees with 4 samples over the 3 degree limit, and the worst duty error 1.00 to 2.23 % with 16 over 1.5 %. Both rows are open. The record of 200 samples at tt (`make mismatch-record` on commit 2320092, whose circuit is that of this commit) gives a spacing sigma of 1.41 degrees (aim 0.8) with a worst of 4.94 and 45 samples over 3 degrees, and a duty sigma of 0.51 % (aim 0.4) about a mean of 1.06 %, with a worst of 2.71 % and 136 samples over 1.5 %. Every sample has all eight outputs working. Its histograms are below. The first tap inverter and the ring set most of the spacing spread, and the duty starts from a nominal error of about 1.1 to 1.25 % at tt (`doc/verification.md`).
+Over the 20 fixed-seed samples at tt in the CI run of commit 5c96de2, every sample has all eight outputs working, the worst spacing error is 1.61 to 3.80 degrees with 4 samples over the 3 degree limit, and the worst duty error 1.00 to 2.23 % with 16 over 1.5 %. Both rows are open. The record of 200 samples at tt (`make mismatch-record` on commit 2320092, whose circuit is the present one) gives a spacing sigma of 1.41 degrees (aim 0.8) with a worst of 4.94 and 45 samples over 3 degrees, and a duty sigma of 0.51 % (aim 0.4) about a mean of 1.06 %, with a worst of 2.71 % and 136 samples over 1.5 %. Every sample has all eight outputs working. Its histograms are below. The first tap inverter and the ring set most of the spacing spread, and the duty starts from a nominal error of about 1.1 to 1.25 % at tt (`doc/verification.md`).
 
 ![Spacing and duty error over the mismatch record](mismatch_histograms.png)
 
@@ -129,19 +129,19 @@ Over the 20 fixed-seed samples at tt in the CI run of commit 5c96de2, every samp
 
 Each pulse's timing turns into harmonic leakage in the mixer. With ideal 1 : sqrt(2) : 1 weights and pulses spaced and sized exactly, the third and fifth harmonics cancel. One pulse late by 1 degree gives 39.6 dB of third-harmonic rejection, so the 35 dB stretch row allows about 1.7 degrees on one phase. The budget takes each pulse as a rectangle between its 50 % crossings.
 
-`pulse930` gives the rejection from its own edges. In the CI run of 61df251 the third-harmonic rejection was 47.0, 46.4, 44.7 and 46.9 dB at tt, slow_hot, slow_cold and fast_cold, and the fifth 47.7, 46.7, 45.0 and 46.3 dB. On this commit's bias `signoff sim` reads 45.4 and 46.3 dB at tt. Over the 20 mismatch samples the third-harmonic rejection ran from 31.4 to 47.9 dB, 2 samples under the 35 dB of the stretch row.
+`pulse930` gives the rejection from its own edges. In the CI run of 5c96de2 the third-harmonic rejection was 45.4, 45.2, 43.2 and 45.9 dB at tt, slow_hot, slow_cold and fast_cold, and the fifth 46.3, 44.3, 42.6 and 45.7 dB. Over the 20 mismatch samples the third-harmonic rejection ran from 30.8 to 48.9 dB, 2 samples under the 35 dB of the stretch row, and over the 200 samples of the mismatch record from 28.3 to 52.6 dB (median 36.3 dB), 76 under 35 dB.
 
-Against frequency the model gives the nominal figure. It keeps each output's delay offset in picoseconds, so the same offsets cost more at the top of the range. The plot comes from `make model-sweep` on commit 61df251 (model fitted at tt, no mismatch).
+Against frequency the model gives the nominal figure. It keeps each output's delay offset in picoseconds, so the same offsets cost more at the top of the range. The plot comes from `make model-sweep` on commit 1b2aa17 (model fitted at tt, no mismatch), each frequency in the band whose control voltage for it lies nearest mid-range.
 
 ![Third- and fifth-harmonic rejection against frequency, model at tt](harmonic_rejection.png)
 
 ## Start-up and READY
 
-From EN rising with every node at 0 V, all eight phases run in order within 3.2 to 5.5 ns over the corners, and from the forced wrong states (third-harmonic snapshot, all nodes high, reversed preset) within 3.7 to 6.1 ns, against the 20 ns of the specification (CI run of 61df251). RUN follows EN by 0.8 to 1.4 ns.
+From EN rising with every node at 0 V, all eight phases run in order within 3.1 to 5.3 ns over the corners, and from the forced wrong states (third-harmonic snapshot, all nodes high, reversed preset) within 3.7 to 6.0 ns, against the 20 ns of the specification (CI run of 5c96de2). RUN follows EN by 0.8 to 1.4 ns.
 
-READY rises within 8.7 ns (fast_cold) to 17.2 ns (slow_cold) of EN at the top of the range, where CK is fastest, and within 69.6 ns at slow_cold at the bottom of the range (band 0, VCTRL 0.2 V, about 160 MHz), where the eight samples take longest. We hold it to 20 ns and 100 ns there. Once high it stayed high at every corner. These figures come from the top level with the order monitor synthesised to kit cells, in the same run.
+READY rises within 8.8 ns (fast_cold) to 17.4 ns (slow_cold) of EN at the top of the range, where CK is fastest, and within 72.2 ns at slow_cold at the bottom of the range (band 0, VCTRL 0.2 V, about 155 MHz), where the eight samples take longest. We hold it to 20 ns and 100 ns there. Once high it stayed high at every corner. These figures come from the top level with the order monitor synthesised to kit cells, in the same run.
 
-READY samples order only. It does not see a ring that has stopped, since the monitor changes on CK edges alone, and it holds its last value then. The floor current keeps the ring running across the whole control range, and toggling EN restarts it. The monitor is timed at 2397 MHz, the top of the range at fast_cold, and meets that at the fast Liberty corner (0.027 ns of hold slack). At the slow Liberty corner it misses by 0.27 ns, because no kit flip-flop that changes on every edge fits in 417 ps there. The slow corners themselves run the ring at no more than about 1.09 GHz.
+READY samples order only. It does not see a ring that has stopped, since the monitor changes on CK edges alone, and it holds its last value then. The floor current keeps the ring running across the whole control range, and toggling EN restarts it. The monitor is timed at 2397 MHz, the top of the range at fast_cold, and meets that at the fast Liberty corner (0.027 ns of hold slack). At the slow Liberty corner it misses by 0.28 ns, because no kit flip-flop that changes on every edge fits in 417 ps there. The slow corners themselves run the ring at no more than 1076 MHz.
 
 ## Phase noise
 
@@ -153,7 +153,7 @@ ngspice has no periodic noise analysis, so phase noise is an estimate from `.noi
 | bias chain, as frequency modulation | -76.7 |
 | total | -76.0 |
 
-These figures come from `signoff sim` of `noise` at tt with this commit's bias. The stretch row of -95 dBc/Hz is not met. Most of the noise comes from the bias chain's flicker, and the injection locking to a reference that later work adds would take over the close-in noise.
+These figures come from the `noise` bench at tt in the CI run of 5c96de2. The stretch row of -95 dBc/Hz is not met. Most of the noise comes from the bias chain's flicker, and the injection locking to a reference that later work adds would take over the close-in noise.
 
 ## Layout
 
@@ -167,13 +167,12 @@ These rows of the specification or of our own are not met, and stand in `signoff
 
 | Item | Figure | Status |
 |---|---|---|
-| spacing_mismatch | 3.76 degrees worst over the 20 samples, 4 over 3 degrees (61df251); 3.80 degrees, 4 over, on this commit's circuit (0d56472) | missed after four recorded attempts |
-| duty_mismatch | 1.00 to 2.23 %, 16 of 20 samples over 1.5 % on this commit's circuit (0d56472) | missed |
-| top_high_level | the pulses hold 57 % (slow_hot) and 66 % (slow_cold) of the supply at the top of band 7 | missed; the pulse path is too slow for pulses that short at the slow corners |
-| logic_slack_slow | -0.27 ns at 412 ps in the CI run of 61df251, -0.29 ns at 417 ps in `signoff sim` | out of reach with the kit's flip-flops, by analysis and three attempts |
-| duty_by_band | the model's pulse record at band 2 near 930 MHz reads up to 1.8 % of duty error | not run on the transistors |
+| spacing_mismatch | 3.80 degrees worst over the 20 samples, 4 over 3 degrees; spacing sigma 1.41 degrees over the 200-sample record | missed after four recorded attempts |
+| duty_mismatch | 1.00 to 2.23 %, 16 of 20 samples over 1.5 %; duty sigma 0.51 % about a mean of 1.06 % over the 200-sample record | out of reach after three recorded attempts (`doc/attempts/`) |
+| top_high_level | the pulses hold 57 % (slow_hot) and 66 % (slow_cold) of the supply at the top of band 7 | out of reach after three recorded attempts (`doc/attempts/`); the pulse path is too slow for pulses that short at the slow corners |
+| logic_slack_slow | -0.28 ns at 417 ps | out of reach with the kit's flip-flops, by analysis and three attempts |
+| duty_by_band | 1.79 % in band 7 at tt and 1.66 % in band 3 at fast_cold at 930 MHz, from a bias whose header to footer ratio drifts with the band | missed; three changes to the bias copy chain tried on its operating point (`doc/failures.md`) |
 | phase_noise (stretch) | -76.0 dBc/Hz, an estimate | missed by 19 dB |
-| hd3_rejection (stretch) | 31.4 dB worst over the 20 samples (61df251) | missed in 2 of 20 samples |
-| mismatch_record | 151 of 200 samples run | record not complete |
+| hd3_rejection (stretch) | 30.8 dB worst over the 20 samples | missed in 2 of 20 samples |
 | crossings | top_high_level also misses at ss with bcs passives and at fs | listed |
-| ci_time | 80 minutes for the whole CI (61df251) | over the aim of 30 |
+| ci_time | 63.5 minutes for the whole CI | over the aim of 30 |

@@ -91,7 +91,7 @@ The figures in this section come from scratch copies of the schematic with estim
 
 **Trim stuck at the clip.** With the clip, two trim probes in a row could land on the same end of the control range and read one frequency, and the trim gave up at fast_cold. The trim now steps the band when that happens and starts its secant again.
 
-**Spacing mismatch still too wide.** With the three-stage buffer, the tap ratio and the ring at 1.25 times the masters, and every finger of the core as its own instance as the extraction gives it, four seeds at tt gave 1.2 to 2.0 degrees of spacing sigma and a worst spacing of 1.5 to 3.7 degrees. The split by device group of this design has not been run yet.
+**Spacing mismatch still too wide.** With the three-stage buffer, the tap ratio and the ring at 1.25 times the masters, and every finger of the core as its own instance as the extraction gives it, four seeds at tt gave 1.2 to 2.0 degrees of spacing sigma and a worst spacing of 1.5 to 3.7 degrees. The split by device group of this design was started on commit 1b2aa17 and stopped after three of its eleven rows (`doc/verification.md`).
 
 **Duty with the drawn core.** The extracted core narrowed the pulses at slow_hot further than the wiring estimates did, and its tap nets were not equal (12.0 to 15.2 fF in one cut), which spread the duty of the eight outputs by up to 2 %. With a 4.5 um NAND pull-up slow_hot read down to -2.46 %. Tighter tap routes brought the spread to about 0.4 % at tt and 0.9 % at slow_hot, and the pull-up went to 4.35 um, between 4.1 um (tt +1.58 %, slow_hot -0.82 %) and the larger sizes that fail at the slow corners. A first tap of 3.2 um instead of 3.0 um moved slow_cold to -2.42 %, so the tap stayed at 3.0 um. These are `signoff sim` runs of pulse930 with the extracted core.
 

@@ -63,7 +63,7 @@ The stage's own part holds one copy of the delay cell at its switching point (ea
 
 The bias chain's part is that common noise. One main header and one main footer on the bias copy's lines, their drains held at half the supply, give the fractional current noise S_I/I^2 at 1 MHz on each side. The chain is shared by all eight stages, so it moves the frequency: L(fm) = f^2 S_y / (2 fm^2), with S_y the square of the mean of the two sides' root densities. That takes the two sides as fully correlated and the frequency as moving one for one with the current, where the series law gives 1 - f/F, so this part is an upper bound. It also counts the probe devices' own noise, which the stage part counts too.
 
-`signoff sim signoff/octophase.toml noise --corner tt` on commit c4e36bb's bench with the bias of this commit (extracted core, the other blocks schematic) gave -84.2 dBc/Hz for the stage (S_i 209 pA^2/Hz at 1 MHz, C 27.9 fF, slew 3.57 V/ns, VCTRL 0.434 V in band 1) and -76.7 dBc/Hz for the bias chain (S_I/I^2 of 7.4e-14 on the footer side and 1.7e-13 on the header side), -76.0 dBc/Hz in all. That misses the stretch row of -95 dBc/Hz. Longer mirrors in the bias chain lowered the bias part to between -77.1 and -78.7 dBc/Hz but slowed the bias or moved the duty, and were undone (`doc/failures.md`). The held stage is the schematic delay cell, so C leaves out the 12 fF or so of drawn wiring on a ring node, which makes the stage part about 3 dB pessimistic on that count. The kit's rppd makes thermal noise in `.noise` (a 7.8 kohm rppd gave 11.34 nV/sqrt(Hz) against 11.37 from 4kTR), so the bias copy's resistors are counted.
+`signoff sim signoff/octophase.toml noise --corner tt` on commit c4e36bb's bench with the present bias (extracted core, the other blocks schematic) gave -84.2 dBc/Hz for the stage (S_i 209 pA^2/Hz at 1 MHz, C 27.9 fF, slew 3.57 V/ns, VCTRL 0.434 V in band 1) and -76.7 dBc/Hz for the bias chain (S_I/I^2 of 7.4e-14 on the footer side and 1.7e-13 on the header side), -76.0 dBc/Hz in all. That misses the stretch row of -95 dBc/Hz. Longer mirrors in the bias chain lowered the bias part to between -77.1 and -78.7 dBc/Hz but slowed the bias or moved the duty, and were undone (`doc/failures.md`). The held stage is the schematic delay cell, so C leaves out the 12 fF or so of drawn wiring on a ring node, which makes the stage part about 3 dB pessimistic on that count. The kit's rppd makes thermal noise in `.noise` (a 7.8 kohm rppd gave 11.34 nV/sqrt(Hz) against 11.37 from 4kTR), so the bias copy's resistors are counted.
 
 ## Order monitor
 
@@ -192,24 +192,26 @@ What the table shows:
 
 ## Run time
 
-We measured the whole CI on a clean clone of commit 61df251 with an empty HOME, on this machine (8 CPUs). `signoff/octophase.toml` ran eight runs at a time and `signoff/core.toml` two beside it, and for part of the time a niced `make model-sweep` ran as well. It took 80.2 minutes of wall time and 542 CPU-minutes by the count below, against the aim of 30 minutes, so `ci_time` stands in `signoff/pending`. The table gives each bench's time, taken as the sum over its runs of the time from writing the deck (or the command's first log) to its last output file. Up to ten runs shared eight CPUs, so these times include contention. The planted faults and the layout checks are not in the table. The earlier run of commit 0d56472, before the model, the order monitor and the READY and bias benches, took 52.0 minutes and 374 CPU-minutes by the same count.
+We measured the whole CI on a clean clone of commit 5c96de2 with an empty HOME, on this machine (8 CPUs), with nothing else running. `signoff/octophase.toml` ran eight runs at a time and `signoff/core.toml` two beside it. It took 63.5 minutes of wall time and 415 CPU-minutes by the count below, against the aim of 30 minutes, so `ci_time` stands in `signoff/pending`. The table gives each bench's time, taken as the sum over its runs of the time from writing the deck (or the command's first log) to its last output file. Up to ten runs shared eight CPUs, so these times include contention. The planted faults and the layout checks are not in the table. The run of commit 61df251, the first with the model, the order monitor and the READY and bias benches, took 80.2 minutes and 542 CPU-minutes by the same count, with a niced `make model-sweep` beside it for part of the time.
 
-| Configuration | Bench | Runs | Sum of run times (min) | Longest run (min) | Commit 0d56472 (min) |
+| Configuration | Bench | Runs | Sum of run times (min) | Longest run (min) | Commit 61df251 (min) |
 |---|---|---|---|---|---|
-| octophase | kvco | 32 (8 bands x 4 corners) | 146.3 | 7.8 | 125.5 |
-| octophase | pulse930 | 25 (4 corners, 20 mismatch samples, the fast, hot, low-supply point) | 130.6 | 7.0 | 101.9 |
-| octophase | tune | 4 | 72.0 | 23.1 | 63.3 |
-| octophase | model | 4 | 51.5 | 15.2 | |
-| octophase | start_forced | 4 | 39.6 | 10.5 | 30.5 |
-| octophase | ready | 5 (4 corners at the top, slow_cold at the bottom) | 32.1 | 14.4 | |
-| octophase | start_discharged | 4 | 25.8 | 7.0 | 19.6 |
-| octophase | pulse_top | 4 | 7.7 | 2.1 | 6.1 |
-| octophase | noise | 1 | 5.5 | 5.5 | 3.4 |
-| octophase | ring_fullon | 2 | 3.9 | 2.0 | 2.6 |
-| octophase | ctrl_flow | 1 | 1.3 | 1.3 | |
-| octophase | bias | 4 | 0.4 | 0.1 | |
-| octophase | ctrl_bench | 1 | 0.0 | 0.0 | |
-| core | pulse930 | 4 | 25.2 | 7.5 | 21.5 |
-| all | | 95 | 541.9 | | 374.4 |
+| octophase | kvco | 32 (8 bands x 4 corners) | 118.8 | 7.4 | 146.3 |
+| octophase | pulse930 | 25 (4 corners, 20 mismatch samples, the fast, hot, low-supply point) | 97.1 | 5.8 | 130.6 |
+| octophase | tune | 4 | 56.9 | 18.7 | 72.0 |
+| octophase | start_forced | 4 | 33.2 | 8.8 | 39.6 |
+| octophase | model | 4 | 32.7 | 9.3 | 51.5 |
+| octophase | ready | 5 (4 corners at the top, slow_cold at the bottom) | 23.1 | 10.9 | 32.1 |
+| octophase | start_discharged | 4 | 23.2 | 6.2 | 25.8 |
+| octophase | pulse_top | 4 | 4.4 | 1.2 | 7.7 |
+| octophase | noise | 1 | 3.6 | 3.6 | 5.5 |
+| octophase | ring_fullon | 2 | 2.9 | 1.4 | 3.9 |
+| octophase | ctrl_flow | 1 | 0.9 | 0.9 | 1.3 |
+| octophase | bias | 4 | 0.3 | 0.1 | 0.4 |
+| octophase | ctrl_bench | 1 | 0.0 | 0.0 | 0.0 |
+| core | pulse930 | 4 | 17.4 | 4.8 | 25.2 |
+| all | | 95 | 414.6 | | 541.9 |
 
-Holding each setting only until it settles saved most in `kvco` and the trim, where tt and fast_cold run well above the slowest corner's frequencies. It saved nothing in `tune`: at slow_cold its settings wait for the bias to settle after each band step (264 ns simulated there, against 218 ns for the fixed schedule that did not wait). The start-up decks are the same in both runs, so their times differ only by what ran beside them. kvco and the pulse930 runs still take well over half. The earlier run of commit 52cabbf, on the schematic, took 36.8 minutes and 274 CPU-minutes; the first full run, on commit 04d08a0, failed because the 32 ns record of `start_forced` at slow_cold held 23 ordered edges after order began, one short of the 24 that decide it, and the start-up records are now 40 ns long. The run of commit a1db012 failed in two trim searches (`doc/failures.md`).
+Three ways of cutting the time have been taken, and each is still in place. The trim searches and the stepped benches run their probes and settings in one paused transient instead of a fresh run each. Each setting is held only until three periods agree within 0.2 %, instead of a fixed schedule sized for the slowest corner, which saved most in `kvco` and the trim at tt and fast_cold and nothing in `tune`, whose slow_cold settings wait for the bias after each band step. And every transient bench now solves with KLU instead of ngspice's default sparse solver. On a 16 ns stretch of the `pulse930` deck at tt KLU took 45.7 s of analysis against 76.8 s, with the same number of iterations and the same pulse width to seven digits, and a whole `pulse930` run held to band 2 printed the same figures with both. `noise` keeps the default solver, since KLU breaks `.noise`. Over the whole CI the saving was 23 % of the CPU time, less than on the single deck. The time a run spends outside the analysis, reading the kit's models and setting up (about 40 s on that deck), does not shrink, and the run of 61df251 shared its CPUs with a niced sweep for part of the time.
+
+Two settings of the solver that did not pay were tried on the same 16 ns deck: a 10 ps step limit instead of 3 ps saved 7 % of the analysis time and a relative tolerance of 1e-3 instead of 1e-4 saved 3 %, because the solver's own step, about 1 ps, is set by the edges that some stage is always making. A run's time therefore follows the nanoseconds it simulates, and the benches already stop each setting once it has settled. Reaching 30 minutes on eight CPUs would need the CPU time cut by about 40 %, that is, about 40 % less simulated time, which the rows, corners and samples do not leave. The earlier runs of commit 0d56472 (52.0 minutes, 374 CPU-minutes, before the model, the monitor and the READY and bias benches) and 52cabbf (36.8 minutes on the schematic) show how the time grew with the benches. The first full run, on commit 04d08a0, failed because the 32 ns record of `start_forced` at slow_cold held 23 ordered edges after order began, one short of the 24 that decide it, and the start-up records are now 40 ns long. The run of commit a1db012 failed in two trim searches (`doc/failures.md`).
