@@ -117,12 +117,12 @@ Records outside CI, each written under `build/` and copied into `doc/verificatio
 | Path | Content |
 |---|---|
 | `ip/` | the circuit, one block a file: `octophase` (top-level wiring), `bias`, `enable`, `core`, `delay_cell`, `nand2`, `outbuf` |
-| `benches/` | ngspice decks, one a bench, and the mixer loads they share. The Icarus testbenches of the order monitor and of the model, with the script that runs the monitor's |
+| `benches/` | ngspice decks, one a bench, and the mixer loads they share. The Icarus testbenches of the order monitor and of the model, with the script that runs the monitor's bench |
 | `rtl/` | the order monitor `octophase_ctrl` and the real-number model `octophase_model`, whose parameters the `model` bench fits at each corner |
 | `flow/ctrl/` | the order monitor's stock-flow configuration, constraints and timing script, and the synthesis script and SPICE writer of its kit-cell netlist |
 | `meas/` | measurement code the decks call (edge timing, band edges and coverage), the model fit and its bench, the harmonic-rejection budget, the figures of the order monitor's bench and flow, the pulse plot, the datasheet plots and tables, and the results table |
 | `tests/` | pytest tests of the measurement and layout-rule code on the synthetic cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `layout/` | the Magic script that draws the core, the picture script and our check of the latch-up tie distance and wide-metal spacing |
-| `verify/` | records outside CI: the mismatch split by device group, the 200-seed mismatch record and the corner crossings |
+| `verify/` | records outside CI: the mismatch split by device group, the 200-seed mismatch record, the corner crossings and the model's sweep |
 | `signoff/` | the two sign-off configurations (`octophase.toml` for every row, `core.toml` for the drawn core), the locked limits and the pending list |
-| `doc/` | design review, verification notes, design failures, the layout picture |
+| `doc/` | datasheet, design notes, design review, verification notes, design failures, the attempt records of the rows that stay out of reach (`doc/attempts/`), and the plots |

@@ -51,7 +51,7 @@ The corners of every row are tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow
 
 ## Tuning
 
-The frequency rises with VCTRL in every band, and neighbouring bands overlap, so every frequency from 420 to 960 MHz is reached by some band within the control range at every corner. The pulse duty depends on the band as well as the frequency. At 930 MHz the duty error is 1.25 % at tt in band 1 and 1.19 % at fast_cold in band 0, the lowest bands that reach the frequency there and the ones `pulse930` picks. It grows in higher bands at lower VCTRL, to 1.79 % in band 7 at tt and 1.66 % in band 3 at fast_cold, while at the slow corners the pulses run narrower (0.88 % in band 7 at slow_hot). These come from `signoff sim` of copies of `pulse930` held to one band, and the cause is in the open items. A receiver's loop should therefore take the lowest band that reaches its channel, with some control range to spare, rather than the band nearest mid-range. The band gain is (2 + code)/2 by design, and the DAC units' drain voltage trims it to a band 7 to band 0 ratio of 3.8 to 4.1 in the footer current (the `bias` bench, `signoff sim` at the four corners on the present bias, schematic).
+The frequency rises with VCTRL in every band, and neighbouring bands overlap, so every frequency from 420 to 960 MHz is reached by some band within the control range at every corner. The pulse duty depends on the band as well as the frequency. At 930 MHz the duty error is 1.25 % at tt in band 1 and 1.19 % at fast_cold in band 0, the lowest bands that reach the frequency there and the ones `pulse930` picks. It grows in higher bands at lower VCTRL, to 1.79 % in band 7 at tt and 1.66 % in band 3 at fast_cold, while at the slow corners the pulses run narrower (0.88 % in band 7 at slow_hot). The first two come from the CI run of 5c96de2 and the others from `signoff sim` of copies of `pulse930` held to one band. The open items give the cause. A receiver's loop should therefore take the lowest band that reaches its channel, with some control range to spare, rather than the band nearest mid-range. The band gain is (2 + code)/2 by design, and the DAC units' drain voltage trims it to a band 7 to band 0 ratio of 3.8 to 4.1 in the footer current (the `bias` bench, `signoff sim` at the four corners on the present bias, schematic).
 
 Each band's span in MHz from VCTRL = 0.2 V to VDD - 0.2 V, from the `tune` bench of the CI run of commit 5c96de2 (extracted core), printed by `meas/band_table.py`:
 

@@ -15,7 +15,7 @@ The bias (`ip/bias.spice`) turns VCTRL, the band code and the 20 uA from IBIAS i
 
 The replica cancels the PMOS threshold, so the bottom of the range moves much less over the corners than a fixed reference would make it. The NMOS leg's clip bounds the top of the range, so a loop that parks VCTRL at its rail still gets eight working pulses.
 
-The sum drives a band DAC of unit mirrors. Two units are always on and BAND0, BAND1 and BAND2 add one, two and four, so the gain is (2 + code)/2, from 1 to 4.5. The PMOS units feed the VBN master and, through a copy diode, NMOS units feed the VBP master. The chain's flicker noise is common to all eight stages and becomes frequency noise of the whole ring, which sets most of the phase noise estimate. Longer mirrors lowered it, but on the sum node they slowed the bias after a control step and on the NMOS side they moved the duty, so the mirrors stay at 0.2 um. Each ring header and footer is 1.25 times its master. Measured DAC steps depart from their mean by 5 to 8 %, since the units see less drain voltage as the current grows.
+The sum drives a band DAC of unit mirrors. Two units are always on and BAND0, BAND1 and BAND2 add one, two and four, so the gain is (2 + code)/2, from 1 to 4.5. The PMOS units feed the VBN master and, through a copy diode, NMOS units feed the VBP master. The copy mirror's drain sits at VDD less the copy diode's VGS rather than at the sum diode's own voltage, so at one frequency the header side gains about 9 % on the footer side from band 1 to band 7, and the pulses run wider in the high bands (`doc/failures.md`). The chain's flicker noise is common to all eight stages and becomes frequency noise of the whole ring, which sets most of the phase noise estimate. Longer mirrors lowered it, but on the sum node they slowed the bias after a control step and on the NMOS side they moved the duty, so the mirrors stay at 0.2 um. Each ring header and footer is 1.25 times its master. Measured DAC steps depart from their mean by 5 to 8 %, since the units see less drain voltage as the current grows.
 
 While RUN is low, VBP is pulled to VDD and VBN to VSS, so the ring is starved off. For about 3 ns after RUN rises, a timer (37 kohm into 0.1 pF of gate) switches in four more master copies and currents from IBIAS to match. The gate lines of sixteen headers and sixteen footers are heavy, and without this boost window they would slew for tens of nanoseconds at band 0.
 
