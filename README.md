@@ -27,7 +27,7 @@ The whole block is hand-written SPICE on the kit's sg13_lv devices and rppd resi
 
 The last whole CI run was of commit 5c96de2, on a clean clone with an empty HOME: one `signoff run` of each configuration, each column at its corner. In both configurations the core (ring, starving devices, taps and pulse gates) is the netlist that Magic extracts from `layout/core.tcl`'s layout, capacitance only, and bias, enable, buffers, the flip-flop loads and the order monitor's kit cells are schematic. signoff calls such a row "schematic" because not every block is extracted, "layout" in the core configuration, where every block is, and "configured" for the logic's own commands. The cells of `monotonic` hold all eight bands, and those of `spacing_mismatch`, `duty_mismatch`, `function_mismatch` and `hd3_rejection` the 20 fixed-seed samples at tt. `function_fast_hot_low` and `duty_fast_hot_low` run on fast_cold at 1.08 V and 85 C, and `ready_bottom` at band 0 and 0.2 V. The tables are printed by `meas/results_table.py` from each run's `values.csv`.
 
-That run ended SIGNOFF PASS for `core.toml` and SIGNOFF OPEN for `octophase.toml`: every item that failed is in `signoff/pending`, and the three planted faults of `octophase.toml` and the one of `core.toml` were all caught. The rows still missed are `spacing_mismatch`, `duty_mismatch`, `top_high_level` and `logic_slack_slow`, and the stretch rows `phase_noise` and `hd3_rejection`. The next commit turned the attempts listed in `duty_mismatch` and `top_high_level` into record files, which the run had read as missing files, and changed documents only.
+That run ended SIGNOFF PASS for `core.toml` and SIGNOFF OPEN for `octophase.toml`: every item that failed is in `signoff/pending`, and the three planted faults of `octophase.toml` and the one of `core.toml` were all caught. The rows still missed are `spacing_mismatch`, `duty_mismatch`, `top_high_level` and `logic_slack_slow`, and the stretch rows `phase_noise` and `hd3_rejection`. The next commit, 62f8022, turned the attempts listed in `duty_mismatch` and `top_high_level` into record files, which that run had read as missing files, and changed documents and one comment. A second whole CI run, of 62f8022 on a clean clone with an empty HOME, was green as well (58.7 minutes), printed both tables below digit for digit, and recorded both rows as out of reach. Later commits change documents only.
 
 `signoff/octophase.toml`, every row (CI run of 5c96de2):
 
