@@ -70,6 +70,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Phase noise read from an amplitude density.** The first `noise` estimate read +27 dBc/Hz, because ngspice gives `inoise_spectrum` in A/sqrt(Hz) and the deck used it as a power density. The deck now squares it.
 
+**Attempts written as text in `out_of_reach`.** The first `out_of_reach` entries of `duty_mismatch` and `top_high_level` were sentences describing each attempt. signoff takes each entry as a file, so the CI run of commit 5c96de2 reported "there is no file" for both rows, inside their pending rows. Each attempt is now a short record in `doc/attempts/` that the row names, and the CI run of 62f8022 recorded both rows as out of reach.
+
 **Post commands with parentheses.** `signoff` runs a bench's post command through the shell, so `--signal v(xdut.ck)` was a syntax error and the post failed. The column name is now quoted in `signoff/octophase.toml`.
 
 
