@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 working from the requirement and the plan alone. The first circuit was then
 reviewed the same way (rows C1 to C9), and so was the change to the pulse
-path that followed (rows V1 to V9). Each finding below is a case
+path that followed (rows V1 to V9). Each of those findings is a case
 they worked through by hand, with the fix we took and the bench or run that
-now covers it. Findings marked "not built" belong to parts that come later.
+now covers it. Row D1 came later from scratch power-up transients (see the
+design failures, Enable). Findings marked "not built" belong to parts that come later.
 Figures quoted here are schematic figures from ``signoff sim`` runs at the
 corner named.
 
@@ -281,3 +282,9 @@ corner named.
      - low
      - Kept, since it errs towards slower edges. The buffers stay schematic.
      - rows ``duty`` and ``high_level``
+   * - D1
+     - From 0 V, EN tied high, the supply resting near 0.3 V: every stage's
+       outputs settle alike and the ring never runs.
+     - high
+     - EN low until VDD is in range, in both pin tables.
+     - no bench

@@ -27,7 +27,7 @@ The design is explained in `doc/design.md` and its verification in `doc/verifica
 | Pin | Direction | Range | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | single supply |
-| EN | input | CMOS | high runs the ring. Low holds it in its preset state (P0 high, the other outputs low), turns the bias off and clears READY |
+| EN | input | CMOS | high runs the ring. Low holds it in its preset state (P0 high, the other outputs low), turns the bias off and clears READY. Must be low while VDD comes up, and raised only once VDD is within 1.08 to 1.32 V |
 | BAND2..0 | input | CMOS | coarse band, gain (2 + code)/2 on the control current. May change while running |
 | VCTRL | input | 0.2 V to VDD - 0.2 V | fine tuning, a gate input. Frequency rises with VCTRL |
 | IBIAS | input | 20 uA into the pin | reference for the floor current, the clip of the top of the range and the start-up boost |
@@ -68,7 +68,7 @@ Each band's span in MHz from VCTRL = 0.2 V to VDD - 0.2 V, from the `tune` bench
 
 ![Frequency against VCTRL in every band at the four corners](frequency_vs_vctrl.png)
 
-At the top of the range (band 7, VCTRL = VDD - 0.2 V) the NMOS leg's clip at three times IBIAS bounds the ring. In the CI run of 5c96de2 it ran at 1076 MHz at slow_hot, 1056 MHz at slow_cold, 1654 MHz at tt and 2397 MHz at fast_cold, all eight outputs pulsing in order. At the slow corners the pulses there hold only 57 to 66 % of the supply, which is an open item below.
+At the top of the range (band 7, VCTRL = VDD - 0.2 V) the NMOS leg's clip at three times IBIAS bounds the ring. In the CI run of 5c96de2 it ran at 1076 MHz at slow_hot, 1056 MHz at slow_cold, 1654 MHz at tt and 2397 MHz at fast_cold. At tt and fast_cold all eight outputs pulse in order there. At the slow corners the pulses there are runts: they hold 57 % (slow_hot) and 66 % (slow_cold) of the supply with the benches' IBIAS source (20 uA with 1 Mohm to ground) on `octophase`, and at slow_hot, with the 1 Mohm returned to VDD instead (about 1 uA more) and the order monitor in place (`octophase_ready`), P1 no longer reaches half the supply once the bias has settled. The top of band 7 is therefore not usable at the slow corners. It lies above 960 MHz, where no row of the specification binds, and it is an open item below.
 
 ## Results
 
@@ -138,6 +138,8 @@ Against frequency the model gives the nominal figure. It keeps each output's del
 ## Start-up and READY
 
 From EN rising with every node at 0 V, all eight phases run in order within 3.1 to 5.3 ns over the corners, and from the forced wrong states (third-harmonic snapshot, all nodes high, reversed preset) within 3.7 to 6.0 ns, against the 20 ns of the specification (CI run of 5c96de2). RUN follows EN by 0.8 to 1.4 ns.
+
+EN must be low while the supply comes up. With EN high while the supply rises in steps, the ring can settle in a state in which both outputs of every stage are alike, and it does not oscillate. Only EN low clears that state, and READY does not show it.
 
 READY rises within 8.8 ns (fast_cold) to 17.4 ns (slow_cold) of EN at the top of the range, where CK is fastest, and within 72.2 ns at slow_cold at the bottom of the range (band 0, VCTRL 0.2 V, about 155 MHz), where the eight samples take longest. We hold it to 20 ns and 100 ns there. Once high it stayed high at every corner. These figures come from the top level with the order monitor synthesised to kit cells, in the same run.
 

@@ -32,6 +32,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **PRE slow to reach 90 %.** PRE took 113 to 198 ps and in one topology fell before RUN rose. PRE is now driven from RUN with a 3.6 um pull-up.
 
+**EN high while the supply comes up.** The documents gave no rule for EN at power-up, and an LO that always runs invites EN tied to VDD. The four delay stages form a non-inverting loop for the common mode, so besides oscillating the ring can rest with both outputs of each stage alike and the stages alternating (A1 = B1 high, A2 = B2 low, A3 = B3 high, A4 = B4 low, or the inverse). With RUN high that state holds for good, only EN low clears it through the preset, and READY, which changes on CK edges alone, does not show it. Scratch transients of `octophase` at the 930 MHz setting of each corner, with every node at 0 V, EN tied to VDD through 100 ohm, IBIAS from 20 uA with 1 Mohm across it, the mixer loads of the benches, and a supply that rises in 1 ns to 0.3 V (or 0.4 V), rests there 200 ns and then rises in 1 ns to its full value, ended in that state at tt and fast_cold with no output pulsing. With EN held low until the supply was within 1.08 to 1.32 V and raised after it, the ring came into order well within 20 ns at tt, slow_hot, slow_cold and fast_cold. A plain ramp of 1 ns or 200 ns with EN tied started correctly, and so did a 200 ns dip to 0.3 V while running with EN following VDD. These transients are not among the project's benches, whose starts all step EN up from low with the supply already at its value, so power-up with EN high has no bench. The circuit is unchanged; the datasheet and the README now ask for EN low while VDD comes up and raised only once VDD is in range.
+
 ## Pulse path
 
 **Pulses lost behind NANDs on the ring nodes.** At 930 MHz the ring runs close to its top speed, so its nodes are nearly sinusoidal, and a NAND on two of them never sees both inputs well past its threshold. PB dipped only to 0.43 V at tt and P0 stayed low. Two inverters between each ring node and the NAND inputs now square the edges, and the ring node carries one small inverter instead of two gate inputs.
@@ -71,6 +73,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Phase noise read from an amplitude density.** The first `noise` estimate read +27 dBc/Hz, because ngspice gives `inoise_spectrum` in A/sqrt(Hz) and the deck used it as a power density. The deck now squares it.
 
 **Attempts written as text in `out_of_reach`.** The first `out_of_reach` entries of `duty_mismatch` and `top_high_level` were sentences describing each attempt. signoff takes each entry as a file, so the CI run of commit 5c96de2 reported "there is no file" for both rows, inside their pending rows. Each attempt is now a short record in `doc/attempts/` that the row names, and the CI run of 62f8022 recorded both rows as out of reach.
+
+**Top of band 7 judged with one IBIAS source.** The README and the datasheet said that at the top of the range (band 7, VCTRL = VDD - 0.2 V) all eight outputs pulse in order at every corner. That came from `pulse_top` on `octophase`, whose IBIAS source returns its 1 Mohm to ground. At slow_hot, with the 1 Mohm returned to VDD instead (which still meets the pin's 1 Mohm and gives about 1 uA more) and with the order monitor in place (`octophase_ready`), P1 never reached half the supply once the bias had settled, so only seven outputs pulsed at the 50 % level, in a scratch transient that is not among the project's benches. The point lies above 960 MHz, so no row of the specification binds there, and `top_high_level` already stands out of reach. The circuit and the benches are unchanged; the documents now say that the top of band 7 is not usable at the slow corners.
 
 **Post commands with parentheses.** `signoff` runs a bench's post command through the shell, so `--signal v(xdut.ck)` was a syntax error and the post failed. The column name is now quoted in `signoff/octophase.toml`.
 
