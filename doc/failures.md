@@ -76,6 +76,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Top of band 7 judged with one IBIAS source.** The README and the datasheet said that at the top of the range (band 7, VCTRL = VDD - 0.2 V) all eight outputs pulse in order at every corner. That came from `pulse_top` on `octophase`, whose IBIAS source returns its 1 Mohm to ground. At slow_hot, with the 1 Mohm returned to VDD instead (which still meets the pin's 1 Mohm and gives about 1 uA more) and with the order monitor in place (`octophase_ready`), P1 never reached half the supply once the bias had settled, so only seven outputs pulsed at the 50 % level, in a scratch transient that is not among the project's benches. The point lies above 960 MHz, so no row of the specification binds there, and `top_high_level` already stands out of reach. The circuit and the benches are unchanged; the documents now say that the top of band 7 is not usable at the slow corners.
 
+**`tune` at slow_cold past the run limit.** In the CI run of commit c792d2b, on an 8-CPU machine where the runs took 572 minutes by the count of `doc/verification.md` against 415 in the run of 5c96de2 (whose circuit and benches are the same), `tune` at slow_cold had not finished after the 30 minutes that `signoff` allows a run by default, and `coverage` had no value there. Its deck from that run took 20.1 minutes alone on the same machine and ended at 264 ns of the 500 ns bound; among nine other runs it had reached 251 ns at 30 minutes. The bench's settings and figures are unchanged, and `signoff/octophase.toml` now allows it 60 minutes.
+
 **Post commands with parentheses.** `signoff` runs a bench's post command through the shell, so `--signal v(xdut.ck)` was a syntax error and the post failed. The column name is now quoted in `signoff/octophase.toml`.
 
 

@@ -212,6 +212,8 @@ We measured the whole CI on a clean clone of commit 5c96de2 with an empty HOME, 
 | core | pulse930 | 4 | 17.4 | 4.8 | 25.2 |
 | all | | 95 | 414.6 | | 541.9 |
 
+The CI run of commit c792d2b, whose circuit and benches are those of 5c96de2, ran on a clean clone with an empty HOME on another machine of 8 CPUs, with nothing else running. It took 81.9 minutes and 572 minutes by the same count (kvco 179.8, pulse930 113.5 and 32.2, tune 101.1, model 41.6), and failed: `tune` at slow_cold had not finished after the 30 minutes that `signoff` allows a run by default. That run's deck took 20.1 minutes alone on the same machine, so `tune` now has 60 minutes (`doc/failures.md`).
+
 Three ways of cutting the time have been taken, and each is still in place. The trim searches and the stepped benches run their probes and settings in one paused transient instead of a fresh run each. Each setting is held only until three periods agree within 0.2 %, instead of a fixed schedule sized for the slowest corner, which saved most in `kvco` and the trim at tt and fast_cold and nothing in `tune`, whose slow_cold settings wait for the bias after each band step. And every transient bench now solves with KLU instead of ngspice's default sparse solver. On a 16 ns stretch of the `pulse930` deck at tt KLU took 45.7 s of analysis against 76.8 s, with the same number of iterations and the same pulse width to seven digits, and a whole `pulse930` run held to band 2 printed the same figures with both. `noise` keeps the default solver, since KLU breaks `.noise`. Over the whole CI the saving was 23 % of the CPU time, less than on the single deck. The time a run spends outside the analysis, reading the kit's models and setting up (about 40 s on that deck), does not shrink, and the run of 61df251 shared its CPUs with a niced sweep for part of the time.
 
 Two settings of the solver that did not pay were tried on the same 16 ns deck: a 10 ps step limit instead of 3 ps saved 7 % of the analysis time and a relative tolerance of 1e-3 instead of 1e-4 saved 3 %, because the solver's own step, about 1 ps, is set by the edges that some stage is always making. A run's time therefore follows the nanoseconds it simulates, and the benches already stop each setting once it has settled. Reaching 30 minutes on eight CPUs would need the CPU time cut by about 40 %, that is, about 40 % less simulated time, which the rows, corners and samples do not leave. The earlier runs of commit 0d56472 (52.0 minutes, 374 CPU-minutes, before the model, the monitor and the READY and bias benches) and 52cabbf (36.8 minutes on the schematic) show how the time grew with the benches. The first full run, on commit 04d08a0, failed because the 32 ns record of `start_forced` at slow_cold held 23 ordered edges after order began, one short of the 24 that decide it, and the start-up records are now 40 ns long. The run of commit a1db012 failed in two trim searches (`doc/failures.md`).
