@@ -7,7 +7,8 @@ reviewed the same way (rows C1 to C9), and so was the change to the pulse
 path that followed (rows V1 to V9). Each of those findings is a case
 they worked through by hand, with the fix we took and the bench or run that
 now covers it. Row D1 came later from scratch power-up transients (see the
-design failures, Enable). Findings marked "not built" belong to parts that come later.
+design failures, Enable). Findings marked "not built" belong to parts that
+come later.
 Figures quoted here are schematic figures from ``signoff sim`` runs at the
 corner named.
 
@@ -283,8 +284,8 @@ corner named.
      - Kept, since it errs towards slower edges. The buffers stay schematic.
      - rows ``duty`` and ``high_level``
    * - D1
-     - From 0 V, EN tied high, the supply resting near 0.3 V: every stage's
-       outputs settle alike and the ring never runs.
+     - From 0 V, EN tied high, the supply resting 200 ns at 0.3 V: once the
+       supply is full the ring stays stopped.
      - high
      - EN low until VDD is in range, in both pin tables.
      - no bench

@@ -74,7 +74,7 @@ That run ended SIGNOFF PASS for `core.toml` and SIGNOFF OPEN for `octophase.toml
 | latchup_tie | ≤ 20 um | 8.71 | 8.71 | 8.71 | 8.71 | layout |
 | wide_spacing | ≤ 0 | 0 | 0 | 0 | 0 | layout |
 
-The 930 MHz trim picks band 1 at 0.906 V at tt, band 6 at 0.532 V at slow_hot, band 7 at 0.573 V at slow_cold and band 0 at 1.073 V at fast_cold, and the supply current at 930 MHz is 3.64 mA at tt. The tuning range runs from 154 MHz (band 0 at 0.2 V, slow_cold) up. The top of the range, band 7 at VCTRL = VDD - 0.2 V, runs at 1076 MHz at slow_hot, 1056 MHz at slow_cold, 1654 MHz at tt and 2397 MHz at fast_cold. At tt and fast_cold all eight outputs pulse in order there. At the slow corners the pulses there are runts that hold 57 % (slow_hot) and 66 % (slow_cold) of the supply with the benches' IBIAS source, and at slow_hot, with a slightly stronger bias source, one output no longer reaches half of it, so the top of band 7 is not usable at the slow corners. The order monitor is timed at 2397 MHz. At 930 MHz the duty also depends on the band, and it holds within 1.5 % in the band the trim picks but not in the highest bands at tt and fast_cold (the datasheet's tuning section). Phase noise is an estimate from `.noise`, explained in `doc/verification.md`. The datasheet (`doc/datasheet.md`) gives the band table, the plots and the open items.
+The 930 MHz trim picks band 1 at 0.906 V at tt, band 6 at 0.532 V at slow_hot, band 7 at 0.573 V at slow_cold and band 0 at 1.073 V at fast_cold, and the supply current at 930 MHz is 3.64 mA at tt. The tuning range runs from 154 MHz (band 0 at 0.2 V, slow_cold) up. The top of the range, band 7 at VCTRL = VDD - 0.2 V, runs at 1076 MHz at slow_hot, 1056 MHz at slow_cold, 1654 MHz at tt and 2397 MHz at fast_cold. At tt and fast_cold all eight outputs pulse in order there. At the slow corners the pulses there are runts that hold 57 % (slow_hot) and 66 % (slow_cold) of the supply, and no more at slow_hot with a bias source about 1 uA stronger and the order monitor in place (a scratch run of 8a08f7e, extracted core), so the top of band 7 is not usable at the slow corners. The order monitor is timed at 2397 MHz. At 930 MHz the duty also depends on the band, and it holds within 1.5 % in the band the trim picks but not in the highest bands at tt and fast_cold (the datasheet's tuning section). Phase noise is an estimate from `.noise`, explained in `doc/verification.md`. The datasheet (`doc/datasheet.md`) gives the band table, the plots and the open items.
 
 ![The eight loaded pulses at 930 MHz, tt, extracted core (CI run of 5c96de2)](doc/pulses_tt.png)
 

@@ -68,7 +68,7 @@ Each band's span in MHz from VCTRL = 0.2 V to VDD - 0.2 V, from the `tune` bench
 
 ![Frequency against VCTRL in every band at the four corners](frequency_vs_vctrl.png)
 
-At the top of the range (band 7, VCTRL = VDD - 0.2 V) the NMOS leg's clip at three times IBIAS bounds the ring. In the CI run of 5c96de2 it ran at 1076 MHz at slow_hot, 1056 MHz at slow_cold, 1654 MHz at tt and 2397 MHz at fast_cold. At tt and fast_cold all eight outputs pulse in order there. At the slow corners the pulses there are runts: they hold 57 % (slow_hot) and 66 % (slow_cold) of the supply with the benches' IBIAS source (20 uA with 1 Mohm to ground) on `octophase`, and at slow_hot, with the 1 Mohm returned to VDD instead (about 1 uA more) and the order monitor in place (`octophase_ready`), P1 no longer reaches half the supply once the bias has settled. The top of band 7 is therefore not usable at the slow corners. It lies above 960 MHz, where no row of the specification binds, and it is an open item below.
+At the top of the range (band 7, VCTRL = VDD - 0.2 V) the NMOS leg's clip at three times IBIAS bounds the ring. In the CI run of 5c96de2 it ran at 1076 MHz at slow_hot, 1056 MHz at slow_cold, 1654 MHz at tt and 2397 MHz at fast_cold. At tt and fast_cold all eight outputs pulse in order there. At the slow corners the pulses there are runts: they hold 57 % (slow_hot) and 66 % (slow_cold) of the supply with the benches' IBIAS source (20 uA with 1 Mohm to ground) on `octophase`. At slow_hot with the 1 Mohm returned to VDD instead (about 1 uA more) and the order monitor in place (`octophase_ready`), the eight pulses hold 57 to 76 % of the supply once the bias has settled, P1 the lowest (a scratch `signoff sim` run of commit 8a08f7e, extracted core, 100 to 120 ns after EN). The top of band 7 is therefore not usable at the slow corners. It lies above 960 MHz, where no row of the specification binds, and it is an open item below.
 
 ## Results
 

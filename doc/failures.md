@@ -32,7 +32,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **PRE slow to reach 90 %.** PRE took 113 to 198 ps and in one topology fell before RUN rose. PRE is now driven from RUN with a 3.6 um pull-up.
 
-**EN high while the supply comes up.** The documents gave no rule for EN at power-up, and an LO that always runs invites EN tied to VDD. The four delay stages form a non-inverting loop for the common mode, so besides oscillating the ring can rest with both outputs of each stage alike and the stages alternating (A1 = B1 high, A2 = B2 low, A3 = B3 high, A4 = B4 low, or the inverse). With RUN high that state holds for good, only EN low clears it through the preset, and READY, which changes on CK edges alone, does not show it. Scratch transients of `octophase` at the 930 MHz setting of each corner, with every node at 0 V, EN tied to VDD through 100 ohm, IBIAS from 20 uA with 1 Mohm across it, the mixer loads of the benches, and a supply that rises in 1 ns to 0.3 V (or 0.4 V), rests there 200 ns and then rises in 1 ns to its full value, ended in that state at tt and fast_cold with no output pulsing. With EN held low until the supply was within 1.08 to 1.32 V and raised after it, the ring came into order well within 20 ns at tt, slow_hot, slow_cold and fast_cold. A plain ramp of 1 ns or 200 ns with EN tied started correctly, and so did a 200 ns dip to 0.3 V while running with EN following VDD. These transients are not among the project's benches, whose starts all step EN up from low with the supply already at its value, so power-up with EN high has no bench. The circuit is unchanged; the datasheet and the README now ask for EN low while VDD comes up and raised only once VDD is in range.
+**EN high while the supply comes up.** The documents gave no rule for EN at power-up, and an LO that always runs invites EN tied to VDD. The four delay stages form a non-inverting loop for the common mode, so besides oscillating the ring can rest with both outputs of each stage alike and the stages alternating (A1 = B1 high, A2 = B2 low, A3 = B3 high, A4 = B4 low, or the inverse). With RUN high such a state holds, only EN low clears it through the preset, and READY, which changes on CK edges alone, does not show it. Scratch `signoff sim` runs of commit 8a08f7e with the extracted core started from every node at 0 V with the drive of the benches (IBIAS 20 uA with 1 Mohm to ground, 100 ohm on EN, the mixer loads) at the 930 MHz setting that the trim picks, and a supply that rises in 1 ns to 0.3 V, rests there 200 ns and rises in 1 ns to its full value. With EN tied to VDD all eight outputs stayed below 1 uV from 250 to 275 ns, at tt (band 1, 0.906 V) and at fast_cold (band 0, 1.073 V): the ring never started. At tt with EN held low until 215 ns the ring was in order 3.95 ns after EN rose. Other supply shapes, and EN held low at the other corners, were not run. No bench of the project has EN high while the supply comes up, since every start steps EN up from low with the supply at its value. The circuit is unchanged; the datasheet and the README ask for EN low while VDD comes up.
 
 ## Pulse path
 
@@ -74,9 +74,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Attempts written as text in `out_of_reach`.** The first `out_of_reach` entries of `duty_mismatch` and `top_high_level` were sentences describing each attempt. signoff takes each entry as a file, so the CI run of commit 5c96de2 reported "there is no file" for both rows, inside their pending rows. Each attempt is now a short record in `doc/attempts/` that the row names, and the CI run of 62f8022 recorded both rows as out of reach.
 
-**Top of band 7 judged with one IBIAS source.** The README and the datasheet said that at the top of the range (band 7, VCTRL = VDD - 0.2 V) all eight outputs pulse in order at every corner. That came from `pulse_top` on `octophase`, whose IBIAS source returns its 1 Mohm to ground. At slow_hot, with the 1 Mohm returned to VDD instead (which still meets the pin's 1 Mohm and gives about 1 uA more) and with the order monitor in place (`octophase_ready`), P1 never reached half the supply once the bias had settled, so only seven outputs pulsed at the 50 % level, in a scratch transient that is not among the project's benches. The point lies above 960 MHz, so no row of the specification binds there, and `top_high_level` already stands out of reach. The circuit and the benches are unchanged; the documents now say that the top of band 7 is not usable at the slow corners.
+**Top of band 7 judged with one IBIAS source.** The README and the datasheet said that at the top of the range (band 7, VCTRL = VDD - 0.2 V) all eight outputs pulse in order at every corner. That came from `pulse_top` on `octophase`, whose IBIAS source returns its 1 Mohm to ground, and at the slow corners those pulses are runts of 57 and 66 % of the supply. A scratch `signoff sim` run of commit 8a08f7e at slow_hot returned the 1 Mohm to VDD instead (about 1 uA more, still the pin's 1 Mohm) and put the order monitor in place (`octophase_ready`). With the extracted core the ring ran at 1077 MHz and from 100 to 120 ns after EN the eight pulses held 57 to 76 % of the supply, P1 the lowest, each still crossing half the supply every period. With the schematic core, which has no wiring and runs faster there, no output crossed half the supply after 40 ns. The point lies above 960 MHz, so no row of the specification binds there, and `top_high_level` already stands out of reach. The circuit and the benches are unchanged; the documents now say that the top of band 7 is not usable at the slow corners.
 
-**`tune` at slow_cold past the run limit.** In the CI run of commit c792d2b, on an 8-CPU machine where the runs took 572 minutes by the count of `doc/verification.md` against 415 in the run of 5c96de2 (whose circuit and benches are the same), `tune` at slow_cold had not finished after the 30 minutes that `signoff` allows a run by default, and `coverage` had no value there. Its deck from that run took 20.1 minutes alone on the same machine and ended at 264 ns of the 500 ns bound; among nine other runs it had reached 251 ns at 30 minutes. The bench's settings and figures are unchanged, and `signoff/octophase.toml` now allows it 60 minutes.
+**`tune` at slow_cold past the run limit.** In the CI run of commit c792d2b, whose circuit and benches are those of 5c96de2, `tune` at slow_cold had not finished after the 30 minutes that `signoff` allows a run by default, and `coverage` had no value there. The runs of that CI took 572 minutes by the count of `doc/verification.md`, against 415 in the run of 5c96de2 and 438 in the next run on the same machine, which thus ran about a third slower in that run. The deck of that run took 20.1 minutes alone and ended at 264 ns of its 500 ns bound; among nine other runs it had reached 251 ns at 30 minutes. The bench's settings and figures are unchanged, and `signoff/octophase.toml` now allows it 60 minutes. In the CI run of commit 8a08f7e it took 19.3 minutes.
 
 **Post commands with parentheses.** `signoff` runs a bench's post command through the shell, so `--signal v(xdut.ck)` was a syntax error and the post failed. The column name is now quoted in `signoff/octophase.toml`.
 

@@ -212,7 +212,7 @@ We measured the whole CI on a clean clone of commit 5c96de2 with an empty HOME, 
 | core | pulse930 | 4 | 17.4 | 4.8 | 25.2 |
 | all | | 95 | 414.6 | | 541.9 |
 
-The CI run of commit c792d2b, whose circuit and benches are those of 5c96de2, ran on a clean clone with an empty HOME on another machine of 8 CPUs, with nothing else running. It took 81.9 minutes and 572 minutes by the same count (kvco 179.8, pulse930 113.5 and 32.2, tune 101.1, model 41.6), and failed: `tune` at slow_cold had not finished after the 30 minutes that `signoff` allows a run by default. That run's deck took 20.1 minutes alone on the same machine, so `tune` now has 60 minutes (`doc/failures.md`).
+On another machine of 8 CPUs, again on a clean clone with an empty HOME and with nothing else running, the CI run of commit c792d2b (the circuit and benches of 5c96de2) took 81.9 minutes and 572 minutes by the same count (kvco 179.8, tune 101.1), and failed because `tune` at slow_cold passed the 30 minutes that `signoff` allows a run by default (`doc/failures.md`). With `tune` allowed 60 minutes, the run of commit 8a08f7e on the same machine was green in 65.9 minutes and 437.6 minutes by the count (kvco 124.1, tune 64.3 with 19.3 at slow_cold). The same benches on the same machine thus took about a third longer in one run than in the next.
 
 Three ways of cutting the time have been taken, and each is still in place. The trim searches and the stepped benches run their probes and settings in one paused transient instead of a fresh run each. Each setting is held only until three periods agree within 0.2 %, instead of a fixed schedule sized for the slowest corner, which saved most in `kvco` and the trim at tt and fast_cold and nothing in `tune`, whose slow_cold settings wait for the bias after each band step. And every transient bench now solves with KLU instead of ngspice's default sparse solver. On a 16 ns stretch of the `pulse930` deck at tt KLU took 45.7 s of analysis against 76.8 s, with the same number of iterations and the same pulse width to seven digits, and a whole `pulse930` run held to band 2 printed the same figures with both. `noise` keeps the default solver, since KLU breaks `.noise`. Over the whole CI the saving was 23 % of the CPU time, less than on the single deck. The time a run spends outside the analysis, reading the kit's models and setting up (about 40 s on that deck), does not shrink, and the run of 61df251 shared its CPUs with a niced sweep for part of the time.
 
